@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile   build, convert and sign off meadow-twostep
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all tables netlist typ check test signoff clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) -m meadow.tables
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+netlist: cells/meadow_adc.spice
+
+cells/meadow_adc.spice: scripts/gen_top.py
+	$(PYTHON) scripts/gen_top.py > $@
+
+include mk/rtl.mk
+
+# ------------------------------------------------------------------------------
+# Conversion at typical
+# ------------------------------------------------------------------------------
+
+typ: netlist rtl
+	signoff sim signoff/meadow.toml sine --corner tt_1v20_27
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac ; \
+	    signoff run $$config || exit 1 ; \
+	done
+	cat signoff/pending
+
+clean:
+	rm -rf build
