@@ -1,3 +1,55 @@
-* phase_gen.spice  placeholder, replaced by the block's netlist
+* ============================================================================
+* phase_gen.spice      non-overlapping phases from CLK
+* ============================================================================
+* Gates are the kit's sg13g2 standard cells on VDDA. The delay stages are
+* long-channel inverters, so their delays track the slow and fast corners
+* together with the comparators they time.
+
 .subckt phase_gen CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA VSS
+
+* clock gating, static in power-down
+xpdinv   PDB   PD          VDDA VSS sg13g2_inv_1
+xgate    GATEB CLK PDB     VDDA VSS sg13g2_nand2_1
+xck      CK    GATEB       VDDA VSS sg13g2_inv_2
+
+* tracking starts 1 ns after the rise
+xdl1     CK    DL1         VDDA VSS phase_delay
+xdl2     DL1   DL2         VDDA VSS phase_delay
+xdl3     DL2   DL3         VDDA VSS phase_delay
+xdl4     DL3   DL4         VDDA VSS phase_delay
+xtrack   TRACKB CK DL4     VDDA VSS sg13g2_nand2_1
+
+* top-plate phase, opens at the fall
+xph1e    PH1E  TRACKB      VDDA VSS sg13g2_inv_4
+xph1eb   PH1EB PH1E        VDDA VSS sg13g2_inv_8
+
+* bottom-plate phase, 0.3 ns behind PH1E
+xbl1     TRACKB BL1        VDDA VSS phase_delay
+xbl2     BL2   BL1         VDDA VSS sg13g2_inv_1
+xph1     PH1   BL2         VDDA VSS sg13g2_inv_8
+xph1b    PH1B  PH1         VDDA VSS sg13g2_inv_16
+
+* residue phase, falls about 0.6 ns after the rise so the fine flash has
+* integrated, and before PH1E resets the top plates
+xrl1     CK    RL1         VDDA VSS phase_delay
+xrl2     RL1   RL2         VDDA VSS phase_delay
+xph2     PH2   PH1 RL2     VDDA VSS sg13g2_nor2_2
+xph2b    PH2B  PH2         VDDA VSS sg13g2_inv_2
+
+* comparator clocks
+xcoarse1 CCB   CK PD       VDDA VSS sg13g2_nor2_1
+xcoarse2 CC    CCB         VDDA VSS sg13g2_inv_2
+xclkc    CLKC  CC          VDDA VSS sg13g2_inv_8
+xfine1   CFB   CK          VDDA VSS sg13g2_inv_2
+xclkf    CLKF  CFB         VDDA VSS sg13g2_inv_8
+
 .ends phase_gen
+
+* ----------------------------------------------------------------------------
+* delay stage
+* ----------------------------------------------------------------------------
+
+.subckt phase_delay A Y VDDA VSS
+xn Y A VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ 0.5 um, about 150 ps into the next stage at tt
+xp Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u   $ twice xn, equal edges
+.ends phase_delay
