@@ -1,0 +1,31 @@
+sine: -1 dBFS at 29/64 fs through the whole converter
+* ============================================================================
+* sine.sp              coherent sine through the converter
+* ============================================================================
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/chain.inc
+
+* 29 cycles in 64 samples, -1 dBFS of 1 Vppd differential
+.param fin   = {29 / 64 / period}
+.param swing = {0.5 * 0.8913 / 2}
+vinp INPS 0 sin({vcm} {swing}  {fin} 0)
+vinn INNS 0 sin({vcm} {-swing} {fin} 0)
+vpd  PDS  0 0
+
+* 4 warm-up conversions, 64 recorded, 2 of latency
+.control
+save v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
+tran 250p 3510n
+meas tran ivdda avg i(vdda) from=235n to=3435n
+meas tran ivddd avg i(vddd) from=235n to=3435n
+meas tran ivrefp avg i(vrefp) from=235n to=3435n
+meas tran ivrefn avg i(vrefn) from=235n to=3435n
+meas tran ivcm avg i(vcm) from=235n to=3435n
+let power_mw = -1e3 * (vdd * (ivdda + ivddd) + vrefp * ivrefp + vrefn * ivrefn + vcm * ivcm)
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
+.endc
+.end

@@ -1,0 +1,151 @@
+# ==============================================================================
+# chain.py   codes and decks of the converter chain benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from meadow import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+BITS = [f"v(d{bit})" for bit in range(7, -1, -1)]
+
+# Output registers update on the CLK fall two periods after the sampling
+# fall, so a code is read 20 ns after that fall, well inside its period.
+LATENCY = 2
+READ_DELAY = 20e-9
+
+
+# ------------------------------------------------------------------------------
+# Codes from a chain waveform
+# ------------------------------------------------------------------------------
+
+def clock_falls(times, clock):
+    """Times of the falling crossings of the clock at half its swing."""
+    level = 0.5 * (np.max(clock) + np.min(clock))
+    high = clock > level
+    index = np.nonzero(high[:-1] & ~high[1:])[0]
+    if index.size == 0:
+        raise ValueError("no clock edge in the record")
+    fraction = (clock[index] - level) / (clock[index] - clock[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def read_codes(path):
+    """Codes, DV and output times for every sampling fall of a chain record.
+
+    Sample n is taken at fall n; its code is read READ_DELAY after fall
+    n + LATENCY.  Returns (output_times, codes, dv) for the samples whose
+    code lies inside the record.
+    """
+    names, data = measure.read_wrdata(path)
+    column = {name.lower(): k for k, name in enumerate(names)}
+    needed = ["time", "v(clk)", *BITS, "v(dv)"]
+    missing = [name for name in needed if name not in column]
+    if missing:
+        raise ValueError(f"{path}: missing vectors {missing}")
+
+    times = data[:, column["time"]]
+    falls = clock_falls(times, data[:, column["v(clk)"]])
+    read_times = falls[LATENCY:] + READ_DELAY
+    read_times = read_times[read_times <= times[-1]]
+    if read_times.size == 0:
+        raise ValueError(f"{path}: record ends before the first code")
+
+    supply = np.max(data[:, column["v(clk)"]])
+    bits = [data[:, column[name]] for name in BITS]
+    codes = measure.bus_codes(times, bits, read_times, supply / 2)
+    dv = measure.bus_codes(times, [data[:, column["v(dv)"]]], read_times, supply / 2) == 1
+    return read_times, codes, dv
+
+
+def read_pd_release(path):
+    """Time at which PD falls through half its swing."""
+    names, data = measure.read_wrdata(path)
+    column = {name.lower(): k for k, name in enumerate(names)}
+    if "v(pd)" not in column:
+        raise ValueError(f"{path}: missing vector v(pd)")
+    times, pd = data[:, column["time"]], data[:, column["v(pd)"]]
+    level = 0.5 * (pd.max() + pd.min())
+    high = pd > level
+    index = np.nonzero(high[:-1] & ~high[1:])[0]
+    if index.size != 1:
+        raise ValueError(f"{path}: expected one PD release, found {index.size}")
+    return times[index[0]]
+
+
+# ------------------------------------------------------------------------------
+# Decks for command benches
+# ------------------------------------------------------------------------------
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def library_cells():
+    config = tomllib.loads((ROOT / "signoff/meadow.toml").read_text())
+    return config["library"]["cells"]
+
+
+def inline(path):
+    """A file with its $ROOT includes expanded, recursively."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(inline(ROOT / words[1][len("$ROOT/"):]))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def netlist():
+    """The cells of the chain around the netlist that signoff hands over.
+
+    signoff's netlist holds the bench's own cell with the standard cells it
+    uses.  The other leaf cells come from cells/, and the standard cells not
+    yet defined from the kit's library.
+    """
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    defined = {name.lower() for name in SUBCKT.findall(given)}
+    parts = [given]
+    for cell in library_cells():
+        if cell.lower() not in defined:
+            text = (ROOT / "cells" / f"{cell}.spice").read_text()
+            defined |= {name.lower() for name in SUBCKT.findall(text)}
+            parts.append(text)
+    parts.append(kit_cells(defined))
+    return "\n".join(parts)
+
+
+def kit_cells(defined):
+    kept, keep = [], True
+    for line in STDCELLS.read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            keep = match.group(1).lower() not in defined
+        if keep:
+            kept.append(line)
+        if line.lower().startswith(".ends"):
+            keep = True
+    return "\n".join(kept)
+
+
+def run_deck(name, body):
+    """Write and run one ngspice deck in the bench's folder; return its log."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"{name} chain run", header, netlist(), body, ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
+    return log

@@ -1,0 +1,74 @@
+# ==============================================================================
+# ramp.py   transistor ramp of the model bench
+# ==============================================================================
+"""64-point input ramp through the converter on transistors.
+
+The levels sit at code centres, 4 codes apart, so an ideal converter shows
+no transfer error at all after offset and gain removal.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meadow import chain, measure
+
+LSB = 1.0 / 256
+WARM_UP = 4
+POINTS = 64
+EDGE = 200e-12
+PERIOD = 50e-9
+FIRST_RISE = 10e-9
+
+
+def levels():
+    centres = 2 + 4 * np.arange(POINTS)
+    return (centres + 0.5 - 128) * LSB
+
+
+def staircase(values):
+    """PWL text of a level held for a period, changed at each CLK rise."""
+    points = [(0.0, values[0])]
+    for n, value in enumerate(values[1:], start=1):
+        start = FIRST_RISE + n * PERIOD
+        points += [(start, values[n - 1]), (start + EDGE, value)]
+    return " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
+
+
+def body(inputs):
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    stop = FIRST_RISE + (len(inputs) + chain.LATENCY + 1) * PERIOD
+    vectors = "v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)"
+    return "\n".join([
+        chain.inline(chain.ROOT / "benches/chain.inc"),
+        f"vinp INPS 0 pwl({staircase(vcm + inputs / 2)})",
+        f"vinn INNS 0 pwl({staircase(vcm - inputs / 2)})",
+        "vpd PDS 0 0",
+        ".control",
+        f"save {vectors}",
+        f"tran 250p {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata ramp.dat {vectors}",
+        ".endc",
+    ])
+
+
+def main():
+    ramp = levels()
+    inputs = np.concatenate([np.full(WARM_UP, ramp[0]), ramp])
+    chain.run_deck("ramp", body(inputs))
+
+    _, codes, _ = chain.read_codes(Path(os.environ["SIGNOFF_DIR"]) / "ramp.dat")
+    if codes.size < inputs.size:
+        raise SystemExit(f"ramp: {codes.size} codes, expected {inputs.size}")
+    record = codes[WARM_UP:inputs.size]
+    print("ramp codes: " + " ".join(str(code) for code in record))
+    print(f"ramp_error_lsb = {measure.transfer_error_lsb(ramp, record, lsb=LSB):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

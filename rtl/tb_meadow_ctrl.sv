@@ -1,0 +1,283 @@
+// ==========================================================================
+// tb_meadow_ctrl.sv   self-checking testbench of the control logic
+// ==========================================================================
+
+`timescale 1ns / 1ps
+
+module tb_meadow_ctrl;
+
+    localparam int N_WAKE = 14;
+    localparam int SEED   = 20260317;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
+    logic [13:0] coarse = '0;
+    logic [30:0] fine = '0;
+    logic [7:0]  d;
+    logic        dv;
+    logic        pd_analog;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int checks = 0;
+    bit checking = 1'b0;
+    int seed = SEED;
+
+    meadow_ctrl #(.N_WAKE(N_WAKE)) dut (
+        .clk(clk), .rst_n(rst_n), .pd(pd), .coarse(coarse), .fine(fine),
+        .d(d), .dv(dv), .pd_analog(pd_analog)
+    );
+
+    // ----------------------------------------------------------------------
+    // Reference model
+    // ----------------------------------------------------------------------
+
+    // Conversion n is sampled at a fall. Its coarse count is taken at the
+    // next rise, its fine count at the fall after, and its code appears at
+    // the fall after that.
+    int model_coarse = 0;
+    int model_code = 0;
+    int model_d = 0;
+    int model_falls = 0;
+    bit model_dv;
+
+    function automatic int ones(input logic [30:0] bits);
+        int count = 0;
+        for (int i = 0; i < 31; i++)
+            if (bits[i] === 1'b1) count++;
+        return count;
+    endfunction
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) model_coarse = 0;
+        else        model_coarse = ones({17'b0, coarse});
+
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            model_code = 0;
+            model_d    = 0;
+        end else begin
+            model_d    = model_code;
+            model_code = 16 * model_coarse + ones(fine);
+        end
+
+    // Falls counted since the release: two for the synchroniser, then
+    // N_WAKE for the counter.
+    always @(negedge clk or posedge pd or negedge rst_n)
+        if (!rst_n || pd)           model_falls = 0;
+        else if (model_falls < 1000) model_falls++;
+
+    assign model_dv = rst_n && !pd && model_falls >= N_WAKE + 2;
+
+    // ----------------------------------------------------------------------
+    // Checks
+    // ----------------------------------------------------------------------
+
+    task automatic check(input string where);
+        if (!checking) return;
+        checks++;
+        for (int i = 0; i < 8; i++)
+            if (d[i] !== 1'b0 && d[i] !== 1'b1) unknown_outputs++;
+        if (dv !== 1'b0 && dv !== 1'b1) unknown_outputs++;
+        if (pd_analog !== 1'b0 && pd_analog !== 1'b1) unknown_outputs++;
+
+        if (d !== 8'(model_d) || dv !== model_dv || pd_analog !== pd) begin
+            failures++;
+            if (failures <= 20)
+                $display("%0t %s: d=%0d dv=%b pd_analog=%b, expected d=%0d dv=%b pd_analog=%b",
+                         $time, where, d, dv, pd_analog, model_d, model_dv, pd);
+        end
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Stimulus
+    // ----------------------------------------------------------------------
+
+    int bubble_pct = 0;
+
+    function automatic logic [30:0] thermometer(input int count, input int width);
+        logic [30:0] bits = '0;
+        for (int i = 0; i < width; i++)
+            bits[i] = i < count;
+        if ($urandom_range(99) < bubble_pct && count > 0 && count < width) begin
+            int at = $urandom_range(width - 1);
+            bits[at] = ~bits[at];
+        end
+        return bits;
+    endfunction
+
+    int fixed_level = -1;
+
+    task automatic drive_coarse();
+        if (fixed_level >= 0) coarse = fixed_level ? '1 : '0;
+        else                  coarse = 14'(thermometer($urandom_range(14), 14));
+    endtask
+
+    task automatic drive_fine();
+        if (fixed_level >= 0) fine = fixed_level ? '1 : '0;
+        else                  fine = thermometer($urandom_range(31), 31);
+    endtask
+
+    // One half period: the edge, a check after it, new comparator outputs
+    // and, if asked, a PD or reset event at a given offset.
+    task automatic half(input logic level, input real event_at = -1.0,
+                        input int what = 0, input logic value = 1'b0);
+        clk = level;
+        fork
+            #25;
+            begin
+                #2 check(level ? "rise" : "fall");
+                #1 if (level) drive_fine(); else drive_coarse();
+            end
+            if (event_at >= 0.0) begin
+                #(event_at);
+                if (what == 0) pd = value; else rst_n = value;
+                #0.3 check(what == 0 ? "pd event" : "reset event");
+            end
+        join
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) begin
+            half(1'b1);
+            half(1'b0);
+        end
+    endtask
+
+    task automatic stopped(input real length);
+        repeat (int'(length / 5.0)) begin
+            #5 check("stopped");
+        end
+    endtask
+
+    initial begin
+        void'($urandom(seed));
+
+        // reset, then PD, both from a known level so that every clear sees
+        // an edge after time zero
+        #1 rst_n = 1'b0;
+        #1 pd = 1'b1;
+        #8 checking = 1'b1;
+        check("reset");
+        #20 rst_n = 1'b1;
+        cycles(3);
+
+        // release just before a fall, then a normal stream
+        half(1'b1, 24.8, 0, 1'b0);
+        half(1'b0);
+        cycles(60);
+
+        // bubbles
+        bubble_pct = 50;
+        cycles(80);
+        bubble_pct = 0;
+
+        // release just after a fall
+        half(1'b1, 10.0, 0, 1'b1);
+        half(1'b0);
+        cycles(3);
+        half(1'b1);
+        half(1'b0, 0.2, 0, 1'b0);
+        cycles(30);
+
+        // release just before and just after a rise
+        half(1'b0, 12.0, 0, 1'b1);
+        cycles(2);
+        half(1'b1);
+        half(1'b0, 24.8, 0, 1'b0);
+        cycles(25);
+        half(1'b1, 5.0, 0, 1'b1);
+        half(1'b0);
+        cycles(2);
+        half(1'b1, 0.2, 0, 1'b0);
+        half(1'b0);
+        cycles(25);
+
+        // PD with CLK stopped low, released while still stopped
+        half(1'b1);
+        clk = 1'b0;
+        #2 check("stop");
+        stopped(100.0);
+        pd = 1'b1;
+        #0.3 check("pd, clk stopped");
+        stopped(300.0);
+        pd = 1'b0;
+        #0.3 check("release, clk stopped");
+        stopped(200.0);
+        cycles(25);
+
+        // PD with CLK stopped high
+        half(1'b1);
+        stopped(150.0);
+        pd = 1'b1;
+        #0.3 check("pd, clk stopped high");
+        stopped(150.0);
+        pd = 1'b0;
+        #0.3 check("release, clk stopped high");
+        stopped(100.0);
+        half(1'b0);
+        cycles(25);
+
+        // short PD pulses between two edges, in each phase
+        fork
+            half(1'b1);
+            begin #8 pd = 1'b1; #6 pd = 1'b0; #0.3 check("pulse in high phase"); end
+        join
+        half(1'b0);
+        cycles(25);
+        half(1'b1);
+        fork
+            half(1'b0);
+            begin #7 pd = 1'b1; #4 pd = 1'b0; #0.3 check("pulse in low phase"); end
+        join
+        cycles(25);
+
+        // reset in the middle of a stream
+        half(1'b1, 13.0, 1, 1'b0);
+        half(1'b0);
+        half(1'b1);
+        half(1'b0, 9.0, 1, 1'b1);
+        cycles(25);
+
+        // reset during the wake sequence
+        half(1'b1, 4.0, 0, 1'b1);
+        half(1'b0, 4.0, 0, 1'b0);
+        cycles(6);
+        half(1'b1, 17.0, 1, 1'b0);
+        half(1'b0, 11.0, 1, 1'b1);
+        cycles(25);
+
+        // long random stream with random PD activity
+        repeat (400) begin
+            if ($urandom_range(99) < 3)
+                half(1'b1, real'($urandom_range(240)) / 10.0, 0, ~pd);
+            else
+                half(1'b1);
+            if ($urandom_range(99) < 3)
+                half(1'b0, real'($urandom_range(240)) / 10.0, 0, ~pd);
+            else
+                half(1'b0);
+        end
+
+        // extremes of the code range
+        pd = 1'b0;
+        cycles(20);
+        fixed_level = 1;
+        cycles(5);
+        fixed_level = 0;
+        cycles(5);
+        fixed_level = -1;
+        cycles(4);
+
+        if (checks < 1000) begin
+            $display("only %0d checks ran", checks);
+            failures++;
+        end
+        $display("%0d checks ran", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,228 @@
+# ==============================================================================
+# test_measure.py   known-answer tests of the bench measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from meadow import measure
+
+
+N = 4096
+BIN = 127
+
+
+def sine(amplitude=1.0, cycles=BIN, n=N, phase=0.0):
+    t = np.arange(n)
+    return amplitude * np.sin(2 * np.pi * cycles * t / n + phase)
+
+
+# ------------------------------------------------------------------------------
+# read_wrdata
+# ------------------------------------------------------------------------------
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = write(tmp_path, " time v(d7) v(dv)\n 0.0 1.2 0.0\n 1e-9 0.0 1.2\n")
+    names, data = measure.read_wrdata(path)
+    assert names == ["time", "v(d7)", "v(dv)"]
+    assert data.shape == (2, 3)
+    assert data[1, 0] == 1e-9
+    assert data[0, 1] == 1.2 and data[1, 2] == 1.2
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0.0 1.0\n 1e-9\n",
+    " time v(a)\n 0.0 1.0\n 1e-9 1.0 2.0\n",
+    " time v(a)\n 0.0 1.0\n 1e-9 1.0x\n",
+    " time v(a)\n 0.0 nan\n",
+    " 0.0 1.0\n 1e-9 2.0\n",
+])
+def test_read_wrdata_rejects_bad_files(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path, text))
+
+
+def test_read_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------------------
+
+def test_sndr_of_ideal_8_bit_quantiser():
+    x = np.floor(128 + 127.5 * sine())
+    assert measure.sndr_db(x, BIN) == pytest.approx(49.9, abs=0.3)
+
+
+def test_sndr_of_known_harmonic_and_noise_floor():
+    # fundamental 1, third harmonic 0.01: SNDR 40 dB
+    x = sine() + 0.01 * sine(cycles=3 * BIN) + 0.3
+    assert measure.sndr_db(x, BIN) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sndr_counts_nyquist_bin_once():
+    # a Nyquist cosine of amplitude 0.01 carries 1e-4 of power against 0.5
+    x = sine() + 0.01 * np.cos(np.pi * np.arange(N))
+    assert measure.sndr_db(x, BIN) == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=0.01)
+
+
+def test_harmonic_dbc_direct_and_folded():
+    x = sine() + 0.02 * sine(cycles=3 * BIN, phase=0.7) + 0.005 * sine(cycles=2 * BIN)
+    assert measure.harmonic_dbc(x, BIN, 3) == pytest.approx(20 * math.log10(0.02), abs=0.01)
+    assert measure.harmonic_dbc(x, BIN, 2) == pytest.approx(20 * math.log10(0.005), abs=0.01)
+
+    # 3 x 29 = 87 folds to 128 - 87 = 41 in a 128-point record
+    x = sine(cycles=29, n=128) + 0.1 * sine(cycles=41, n=128)
+    assert measure.harmonic_dbc(x, 29, 3) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_spectrum_rejects_bad_records():
+    with pytest.raises(ValueError):
+        measure.sndr_db(np.array([0.0, 1.0, np.nan, 0.0, 1.0]), 1)
+    with pytest.raises(ValueError):
+        measure.sndr_db(sine(), N)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(sine(), BIN, 1)
+
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+def test_poly_fit_recovers_cubic():
+    x = np.linspace(-0.5, 0.5, 41)
+    y = 0.01 - 8.0 * x + 0.3 * x ** 2 - 2.5 * x ** 3
+    assert measure.poly_fit(x, y) == pytest.approx([0.01, -8.0, 0.3, -2.5], abs=1e-9)
+    assert measure.poly_fit(x, y, order=5)[4:] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_poly_fit_rejects_bad_data():
+    with pytest.raises(ValueError):
+        measure.poly_fit([0.0, 1.0, 2.0], [0.0, 1.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.poly_fit([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, np.nan, 9.0, 16.0])
+    with pytest.raises(ValueError):
+        measure.poly_fit([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
+
+
+def test_hd3_matches_formula_and_fft():
+    assert measure.hd3_dbc(8.0, -0.8, 0.4) == pytest.approx(20 * math.log10(0.8 * 0.16 / 32.0))
+    assert measure.hd3_dbc(-8.0, 0.8, 0.4) == measure.hd3_dbc(8.0, -0.8, 0.4)
+
+    amplitude = 0.4
+    u = amplitude * sine()
+    y = 8.0 * u - 0.8 * u ** 3
+    # the cubic also shrinks the fundamental by 3/4 a3 A^2
+    expected = 20 * math.log10(0.2 * amplitude ** 3 / (8.0 * amplitude - 0.6 * amplitude ** 3))
+    assert measure.harmonic_dbc(y, BIN, 3) == pytest.approx(expected, abs=0.01)
+    assert measure.hd3_dbc(8.0, -0.8, amplitude) == pytest.approx(expected, abs=0.2)
+
+    with pytest.raises(ValueError):
+        measure.hd3_dbc(0.0, 1.0, 0.4)
+
+
+def test_transfer_error_ignores_gain_and_offset():
+    x = np.arange(64, dtype=float)
+    codes = np.round(3.0 + 1.1 * x).astype(int)
+    assert measure.transfer_error_lsb(x, codes) <= 0.5 + 1e-9
+
+    bent = codes.copy()
+    bent[20] += 2
+    assert measure.transfer_error_lsb(x, bent) == pytest.approx(2.0, abs=0.15)
+    bent[20] -= 4
+    assert measure.transfer_error_lsb(x, bent) == pytest.approx(2.0, abs=0.15)
+
+    volts = x * 3.906e-3
+    assert measure.transfer_error_lsb(volts, bent, lsb=3.906e-3) == pytest.approx(
+        measure.transfer_error_lsb(x, bent))
+
+
+def test_transfer_error_rejects_bad_data():
+    with pytest.raises(ValueError):
+        measure.transfer_error_lsb([0.0, 1.0, 2.0], [0, 1])
+    with pytest.raises(ValueError):
+        measure.transfer_error_lsb([0.0, 1.0, np.nan], [0, 1, 2])
+
+
+# ------------------------------------------------------------------------------
+# Digital outputs
+# ------------------------------------------------------------------------------
+
+def test_bus_codes_msb_first_and_interpolated():
+    times = np.array([0.0, 10.0, 20.0])
+    msb = np.array([0.0, 1.2, 1.2])
+    lsb = np.array([1.2, 1.2, 0.0])
+    codes = measure.bus_codes(times, [msb, lsb], [0.0, 4.0, 6.0, 10.0, 16.0], 0.6)
+    assert list(codes) == [1, 1, 3, 3, 2]
+    assert codes.dtype.kind == "i"
+
+
+def test_bus_codes_rejects_bad_input():
+    times = np.array([0.0, 10.0, 20.0])
+    with pytest.raises(ValueError):
+        measure.bus_codes(times, [np.array([0.0, 1.0])], [5.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.bus_codes(times, [np.zeros(3)], [25.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.bus_codes(times, [np.array([0.0, np.nan, 1.0])], [5.0], 0.5)
+
+
+def test_wake_takes_later_of_dv_and_settling():
+    times = np.arange(10) * 50e-9
+    release = 20e-9
+
+    # code settles before DV: DV decides
+    codes = [0, 0, 90, 100, 100, 100, 100, 100, 100, 100]
+    dv = [0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
+    assert measure.wake_ns(times, codes, dv, release, 100) == pytest.approx(300 - 20)
+
+    # code settles after DV: the last bad code decides
+    codes = [0, 0, 90, 100, 100, 100, 100, 97, 100, 100]
+    assert measure.wake_ns(times, codes, dv, release, 100) == pytest.approx(350 - 20)
+
+    # within tolerance counts as settled, either side
+    codes = [0, 0, 90, 100, 100, 100, 100, 101, 99, 100]
+    assert measure.wake_ns(times, codes, dv, release, 100) == pytest.approx(300 - 20)
+    assert measure.wake_ns(times, codes, dv, release, 100, tolerance=0) == pytest.approx(400 - 20)
+
+
+def test_wake_rejects_dv_never_high():
+    with pytest.raises(ValueError):
+        measure.wake_ns([0.0, 1.0], [5, 5], [0, 0], 0.0, 5)
+    with pytest.raises(ValueError):
+        measure.wake_ns([0.0, 1.0], [5, 5, 5], [0, 1], 0.0, 5)
+
+
+def test_flagged_bad_counts_only_valid_codes():
+    codes = [50, 40, 100, 98, 102, 101, 99]
+    dv = [0, 0, 1, 1, 1, 1, 1]
+    assert measure.flagged_bad(codes, dv, 100) == 2
+    assert measure.flagged_bad(codes, dv, 100, tolerance=2) == 0
+    assert measure.flagged_bad(codes, [1] * 7, 100) == 4
+    with pytest.raises(ValueError):
+        measure.flagged_bad([1, 2], [1], 1)
+
+
+def test_worst_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == 2.0
+    assert measure.worst([2.0, -3.0, 1.0]) == 2.0
+    assert measure.worst([1.0, -3.0, 2.0], key="min") == -3.0
+    assert measure.worst([-3.0, 1.0, 2.0], key="min") == -3.0
+    with pytest.raises(ValueError):
+        measure.worst([])
+    with pytest.raises(ValueError):
+        measure.worst([1.0, float("nan")])
+    with pytest.raises(ValueError):
+        measure.worst([1.0], key="mean")
