@@ -20,10 +20,13 @@ tables:
 # Netlist
 # ------------------------------------------------------------------------------
 
-netlist: cells/meadow_adc.spice
+GENERATED := cells/meadow_adc.spice cells/coarse_ladder.spice cells/fine_ladder.spice \
+             benches/fine_flash.inc
 
-cells/meadow_adc.spice: scripts/gen_top.py
-	$(PYTHON) scripts/gen_top.py > $@
+netlist: $(GENERATED)
+
+$(GENERATED): scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_netlists.py cells benches
 
 include mk/rtl.mk
 

@@ -2,9 +2,10 @@
 # ==============================================================================
 # gen_netlists.py   types out the regular netlists
 # ==============================================================================
-"""Write the two reference ladders and the top level meadow_adc.
+"""Write the two reference ladders, the top level meadow_adc and the
+fine flash that loads the amplifier in the block benches.
 
-Usage: gen_netlists.py OUTPUT_FOLDER
+Usage: gen_netlists.py CELLS_FOLDER BENCHES_FOLDER
 The outputs are committed beside this script and carry a line saying so.
 """
 
@@ -134,11 +135,27 @@ def top():
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Fine flash of the block benches
+# ------------------------------------------------------------------------------
+
+def fine_flash():
+    lines = banner("fine_flash.inc", "31 fine comparators on OUTP and OUTN")
+    for m in range(1, FINE_COUNT + 1):
+        lines.append(f"xfine{m - 1:<2} OUTP OUTN FT{m} FT{32 - m} CLKF F{m - 1} F{m - 1}B "
+                     "VDDA 0 fine_comparator")
+    lines += ["", "* one logic input on each output"]
+    for m in range(FINE_COUNT):
+        lines.append(f"cfine{m:<2} F{m} 0 5f")
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    folder = Path(sys.argv[1])
+    cells, benches = Path(sys.argv[1]), Path(sys.argv[2])
     for name, settings in LADDERS.items():
-        (folder / f"{name}.spice").write_text(ladder(name, **settings))
-    (folder / "meadow_adc.spice").write_text(top())
+        (cells / f"{name}.spice").write_text(ladder(name, **settings))
+    (cells / "meadow_adc.spice").write_text(top())
+    (benches / "fine_flash.inc").write_text(fine_flash())
     return 0
 
 

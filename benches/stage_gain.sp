@@ -1,0 +1,64 @@
+stage_gain: clocked gain of sampler, residue amplifier and fine flash
+* ============================================================================
+* stage_gain.sp        clocked stage gain alpha A of the front end
+* ============================================================================
+* C is held at 7, so the DAC level is zero and the residue equals the
+* input. The input steps through nine levels over +/-60 mV, one each
+* conversion, and the amplifier output is read just before the CLK rise
+* that fires the fine flash, so incomplete settling counts as gain.
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period = 50n
+.param step   = 15m
+
+* supplies and references
+vdda     VDDA    0   {vdd}
+vbench   VBENCH  0   {vdd}
+vrefp    REFPS   0   {vrefp}
+vrefn    REFNS   0   {vrefn}
+vcm      VCMS    0   {vcm}
+rrefp    REFPS   VREFP   2
+rrefn    REFNS   VREFN   2
+rcm      VCMS    VCM     2
+vpd      PD      0   0
+
+* clock
+vclk     CLKS    0   pulse(0 {vdd} 10n 100p 100p {period/2 - 100p} {period})
+rclk     CLKS    CLKR    50
+xclkbuf  CLK     CLKR    VBENCH 0 sg13g2_buf_4
+
+* input staircase, one level a conversion from -4 to +4 steps
+vinp INPS 0 pwl(0 {vcm - 2*step} 60n {vcm - 2*step} 60.2n {vcm - 1.5*step} 110n {vcm - 1.5*step}
++ 110.2n {vcm - step} 160n {vcm - step} 160.2n {vcm - 0.5*step} 210n {vcm - 0.5*step} 210.2n {vcm}
++ 260n {vcm} 260.2n {vcm + 0.5*step} 310n {vcm + 0.5*step} 310.2n {vcm + step} 360n {vcm + step}
++ 360.2n {vcm + 1.5*step} 410n {vcm + 1.5*step} 410.2n {vcm + 2*step})
+vinn INNS 0 pwl(0 {vcm + 2*step} 60n {vcm + 2*step} 60.2n {vcm + 1.5*step} 110n {vcm + 1.5*step}
++ 110.2n {vcm + step} 160n {vcm + step} 160.2n {vcm + 0.5*step} 210n {vcm + 0.5*step} 210.2n {vcm}
++ 260n {vcm} 260.2n {vcm - 0.5*step} 310n {vcm - 0.5*step} 310.2n {vcm - step} 360n {vcm - step}
++ 360.2n {vcm - 1.5*step} 410n {vcm - 1.5*step} 410.2n {vcm - 2*step})
+rinp INPS INP 100
+rinn INNS INN 100
+
+* coarse outputs held at C = 7
+vhigh CH 0 {vdd}
+vlow  CL 0 0
+
+* front end
+xphase CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA 0 phase_gen
+xdac INP INN VREFP VREFN VCMI TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B
++ CL CL CL CL CL CL CL CH CH CH CH CH CH CH VDDA 0 sampler_dac
+xamp TOPN TOPP OUTP OUTN VCM VBN VBP PD VDDA 0 residue_amp
+xbias PD VBN VBP VCMI VDDA 0 ra_bias
+xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT20 FT19 FT18 FT17
++ FT16 FT15 FT14 FT13 FT12 FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 VDDA 0 fine_ladder
+.include $ROOT/benches/fine_flash.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(topp) v(topn) v(outp) v(outn)
+tran 250p 510n
+wrdata stage_gain.dat v(topp) v(topn) v(outp) v(outn)
+.endc
+.end
