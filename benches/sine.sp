@@ -15,14 +15,13 @@ vpd  PDS  0 0
 
 * 4 warm-up conversions, 64 recorded, 2 of latency
 .control
-save v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
+save v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) v(VDDA) v(VDDD) v(REFPS) v(REFNS) v(VCMS) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
 tran 250p 3510n
-meas tran ivdda avg i(vdda) from=235n to=3435n
-meas tran ivddd avg i(vddd) from=235n to=3435n
-meas tran ivrefp avg i(vrefp) from=235n to=3435n
-meas tran ivrefn avg i(vrefn) from=235n to=3435n
-meas tran ivcm avg i(vcm) from=235n to=3435n
-let power_mw = -1e3 * (vdd * (ivdda + ivddd) + vrefp * ivrefp + vrefn * ivrefn + vcm * ivcm)
+
+* power of the macro's five supplies, the clock buffer's bench supply aside
+let supply = v(VDDA) * i(vdda) + v(VDDD) * i(vddd) + v(REFPS) * i(vrefp) + v(REFNS) * i(vrefn) + v(VCMS) * i(vcm)
+meas tran supply_avg avg supply from=235n to=3435n
+let power_mw = -1e3 * supply_avg
 print power_mw
 set wr_singlescale
 set wr_vecnames

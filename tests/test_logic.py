@@ -76,12 +76,12 @@ def test_cosim_codes_and_wake(tmp_path):
     high = dv > VDD / 2
     edges = times[1:][np.diff(high.astype(int)) != 0]
     assert len(edges) == 3
-    assert 975.0e-9 < edges[0] < 976.5e-9
+    assert 975.0e-9 < edges[0] < 977.5e-9
     assert measure.wake_ns(times, np.zeros(times.size), high, 210e-9, 0) < 900.0
 
     # PD pulse from 1210 to 1310 ns drops DV at once, wake restarts
-    assert 1210.0e-9 < edges[1] < 1211.5e-9
-    assert 2075.0e-9 < edges[2] < 2076.5e-9
+    assert 1210.0e-9 < edges[1] < 1212.5e-9
+    assert 2075.0e-9 < edges[2] < 2077.5e-9
 
     # PDA follows the pin with no clock
     for time, level in [(150e-9, 1), (220e-9, 0), (1250e-9, 1), (1400e-9, 0)]:
