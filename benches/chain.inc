@@ -26,9 +26,12 @@ rcm      VCMS    VCM     2
 rinp     INPS    INP     100
 rinn     INNS    INN     100
 
-* clock, 50 Ohm and 100 ps edges into a kit buffer on the bench supply
-vclk     CLKS    0   pulse(0 {vdd} 10n 100p 100p {period/2 - 100p} {period})
+* Clock, 50 Ohm and 100 ps edges into a kit buffer on the bench supply. It
+* starts high, in tracking, so the top plates sit on VCMI at the operating
+* point instead of floating.
+vclk     CLKS    0   pulse({vdd} 0 35n 100p 100p {period/2 - 100p} {period})
 rclk     CLKS    CLKR    50
+cclk     CLKR    0       20f
 xclkbuf  CLK     CLKR    VBENCH 0 sg13g2_buf_4
 
 * reset released after the first cycle

@@ -5,7 +5,9 @@ stage_gain: clocked gain of sampler, residue amplifier and fine flash
 * C is held at 7, so the DAC level is zero and the residue equals the
 * input. The input steps through nine levels over +/-60 mV, one each
 * conversion, and the amplifier output is read just before the CLK rise
-* that fires the fine flash, so incomplete settling counts as gain.
+* that fires the fine flash, so incomplete settling counts as gain. The
+* fine flash's count is compared with the count that the output called for
+* before it fired, which shows its kickback on the amplifier.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -24,8 +26,9 @@ rcm      VCMS    VCM     2
 vpd      PD      0   0
 
 * clock
-vclk     CLKS    0   pulse(0 {vdd} 10n 100p 100p {period/2 - 100p} {period})
+vclk     CLKS    0   pulse({vdd} 0 35n 100p 100p {period/2 - 100p} {period})
 rclk     CLKS    CLKR    50
+cclk     CLKR    0       20f
 xclkbuf  CLK     CLKR    VBENCH 0 sg13g2_buf_4
 
 * input staircase, one level a conversion from -4 to +4 steps
@@ -57,8 +60,8 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 .control
 set wr_singlescale
 set wr_vecnames
-save v(topp) v(topn) v(outp) v(outn)
+save v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 tran 250p 510n
-wrdata stage_gain.dat v(topp) v(topn) v(outp) v(outn)
+wrdata stage_gain.dat v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 .endc
 .end

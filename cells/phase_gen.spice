@@ -7,17 +7,27 @@
 
 .subckt phase_gen CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA VSS
 
-* clock gating, static in power-down
+* Power-down holds CK high, the tracking state, so the top plates sit on
+* VCMI (pulled to VSS in power-down) and never float. Both flashes are held
+* in reset, because a fine comparator left firing with its inputs and taps
+* unpowered can float its latch nodes into the set-reset latch.
 xpdinv   PDB   PD          VDDA VSS sg13g2_inv_1
-xgate    GATEB CLK PDB     VDDA VSS sg13g2_nand2_1
+xgate    GATEB CLK PD      VDDA VSS sg13g2_nor2_1
 xck      CK    GATEB       VDDA VSS sg13g2_inv_2
 
-* tracking starts 1 ns after the rise
-xdl1     CK    DL1         VDDA VSS phase_delay
-xdl2     DL1   DL2         VDDA VSS phase_delay
-xdl3     DL2   DL3         VDDA VSS phase_delay
-xdl4     DL3   DL4         VDDA VSS phase_delay
-xtrack   TRACKB CK DL4     VDDA VSS sg13g2_nand2_1
+* Tracking starts about 1.8 ns after the rise. The fine comparators fire at
+* the rise and must finish integrating before the top plates are reset.
+xdl1   CK    DL1    VDDA VSS phase_delay
+xdl2   DL1   DL2    VDDA VSS phase_delay
+xdl3   DL2   DL3    VDDA VSS phase_delay
+xdl4   DL3   DL4    VDDA VSS phase_delay
+xdl5   DL4   DL5    VDDA VSS phase_delay
+xdl6   DL5   DL6    VDDA VSS phase_delay
+xdl7   DL6   DL7    VDDA VSS phase_delay
+xdl8   DL7   DL8    VDDA VSS phase_delay
+xdl9   DL8   DL9    VDDA VSS phase_delay
+xdl10  DL9   DL10   VDDA VSS phase_delay
+xtrack   TRACKB CK DL10    VDDA VSS sg13g2_nand2_1
 
 * top-plate phase, opens at the fall
 xph1e    PH1E  TRACKB      VDDA VSS sg13g2_inv_4
@@ -29,18 +39,25 @@ xbl2     BL2   BL1         VDDA VSS sg13g2_inv_1
 xph1     PH1   BL2         VDDA VSS sg13g2_inv_8
 xph1b    PH1B  PH1         VDDA VSS sg13g2_inv_16
 
-* residue phase, falls about 0.6 ns after the rise so the fine flash has
-* integrated, and before PH1E resets the top plates
-xrl1     CK    RL1         VDDA VSS phase_delay
-xrl2     RL1   RL2         VDDA VSS phase_delay
-xph2     PH2   PH1 RL2     VDDA VSS sg13g2_nor2_2
+* Residue phase, 8 stages behind CK. It rises about 1.4 ns after the fall,
+* once the coarse latches are valid, and falls about 1.4 ns after the rise,
+* after the fine flash has integrated and before PH1E resets the top plates.
+xrl1    CK    RL1    VDDA VSS phase_delay
+xrl2    RL1   RL2    VDDA VSS phase_delay
+xrl3    RL2   RL3    VDDA VSS phase_delay
+xrl4    RL3   RL4    VDDA VSS phase_delay
+xrl5    RL4   RL5    VDDA VSS phase_delay
+xrl6    RL5   RL6    VDDA VSS phase_delay
+xrl7    RL6   RL7    VDDA VSS phase_delay
+xrl8    RL7   RL8    VDDA VSS phase_delay
+xph2     PH2   PH1 RL8     VDDA VSS sg13g2_nor2_2
 xph2b    PH2B  PH2         VDDA VSS sg13g2_inv_2
 
 * comparator clocks
 xcoarse1 CCB   CK PD       VDDA VSS sg13g2_nor2_1
 xcoarse2 CC    CCB         VDDA VSS sg13g2_inv_2
 xclkc    CLKC  CC          VDDA VSS sg13g2_inv_8
-xfine1   CFB   CK          VDDA VSS sg13g2_inv_2
+xfine1   CFB   CK PDB      VDDA VSS sg13g2_nand2_1
 xclkf    CLKF  CFB         VDDA VSS sg13g2_inv_8
 
 .ends phase_gen

@@ -44,40 +44,62 @@ xm6   OUTN INN  OUTN VSS  sg13_lv_nmos w=8u l=0.3u ng=10 ad=2.32p as=2.32p pd=16
 * --------------------------------------------------------------------------
 * Loads, bleeders and trims
 * --------------------------------------------------------------------------
-* RL: 13 units, 19.5 kOhm, for A = 8.71 at tt with the pair's output
-* resistance in parallel
-xrlp1 VDDA LP1  VSS  rppd w=1u l=5.5u b=0
-xrlp2 LP1  LP2  VSS  rppd w=1u l=5.5u b=0
-xrlp3 LP2  LP3  VSS  rppd w=1u l=5.5u b=0
-xrlp4 LP3  LP4  VSS  rppd w=1u l=5.5u b=0
-xrlp5 LP4  LP5  VSS  rppd w=1u l=5.5u b=0
-xrlp6 LP5  LP6  VSS  rppd w=1u l=5.5u b=0
-xrlp7 LP6  LP7  VSS  rppd w=1u l=5.5u b=0
-xrlp8 LP7  LP8  VSS  rppd w=1u l=5.5u b=0
-xrlp9 LP8  LP9  VSS  rppd w=1u l=5.5u b=0
+* RL: 23 units, 34.5 kOhm. The output resistance of pair, bleeder and trim,
+* about 14 kOhm, lies in parallel and sets most of the gain, so RL was
+* sized on the clocked front end: alpha 0.78 and alpha A = 7.99 at tt
+* (stage_gain bench, schematic).
+xrlp1  VDDA LP1  VSS  rppd w=1u l=5.5u b=0
+xrlp2  LP1  LP2  VSS  rppd w=1u l=5.5u b=0
+xrlp3  LP2  LP3  VSS  rppd w=1u l=5.5u b=0
+xrlp4  LP3  LP4  VSS  rppd w=1u l=5.5u b=0
+xrlp5  LP4  LP5  VSS  rppd w=1u l=5.5u b=0
+xrlp6  LP5  LP6  VSS  rppd w=1u l=5.5u b=0
+xrlp7  LP6  LP7  VSS  rppd w=1u l=5.5u b=0
+xrlp8  LP7  LP8  VSS  rppd w=1u l=5.5u b=0
+xrlp9  LP8  LP9  VSS  rppd w=1u l=5.5u b=0
 xrlp10 LP9  LP10 VSS  rppd w=1u l=5.5u b=0
 xrlp11 LP10 LP11 VSS  rppd w=1u l=5.5u b=0
 xrlp12 LP11 LP12 VSS  rppd w=1u l=5.5u b=0
-xrlp13 LP12 OUTP VSS  rppd w=1u l=5.5u b=0
-xrln1 VDDA LN1  VSS  rppd w=1u l=5.5u b=0
-xrln2 LN1  LN2  VSS  rppd w=1u l=5.5u b=0
-xrln3 LN2  LN3  VSS  rppd w=1u l=5.5u b=0
-xrln4 LN3  LN4  VSS  rppd w=1u l=5.5u b=0
-xrln5 LN4  LN5  VSS  rppd w=1u l=5.5u b=0
-xrln6 LN5  LN6  VSS  rppd w=1u l=5.5u b=0
-xrln7 LN6  LN7  VSS  rppd w=1u l=5.5u b=0
-xrln8 LN7  LN8  VSS  rppd w=1u l=5.5u b=0
-xrln9 LN8  LN9  VSS  rppd w=1u l=5.5u b=0
+xrlp13 LP12 LP13 VSS  rppd w=1u l=5.5u b=0
+xrlp14 LP13 LP14 VSS  rppd w=1u l=5.5u b=0
+xrlp15 LP14 LP15 VSS  rppd w=1u l=5.5u b=0
+xrlp16 LP15 LP16 VSS  rppd w=1u l=5.5u b=0
+xrlp17 LP16 LP17 VSS  rppd w=1u l=5.5u b=0
+xrlp18 LP17 LP18 VSS  rppd w=1u l=5.5u b=0
+xrlp19 LP18 LP19 VSS  rppd w=1u l=5.5u b=0
+xrlp20 LP19 LP20 VSS  rppd w=1u l=5.5u b=0
+xrlp21 LP20 LP21 VSS  rppd w=1u l=5.5u b=0
+xrlp22 LP21 LP22 VSS  rppd w=1u l=5.5u b=0
+xrlp23 LP22 OUTP VSS  rppd w=1u l=5.5u b=0
+xrln1  VDDA LN1  VSS  rppd w=1u l=5.5u b=0
+xrln2  LN1  LN2  VSS  rppd w=1u l=5.5u b=0
+xrln3  LN2  LN3  VSS  rppd w=1u l=5.5u b=0
+xrln4  LN3  LN4  VSS  rppd w=1u l=5.5u b=0
+xrln5  LN4  LN5  VSS  rppd w=1u l=5.5u b=0
+xrln6  LN5  LN6  VSS  rppd w=1u l=5.5u b=0
+xrln7  LN6  LN7  VSS  rppd w=1u l=5.5u b=0
+xrln8  LN7  LN8  VSS  rppd w=1u l=5.5u b=0
+xrln9  LN8  LN9  VSS  rppd w=1u l=5.5u b=0
 xrln10 LN9  LN10 VSS  rppd w=1u l=5.5u b=0
 xrln11 LN10 LN11 VSS  rppd w=1u l=5.5u b=0
 xrln12 LN11 LN12 VSS  rppd w=1u l=5.5u b=0
-xrln13 LN12 OUTN VSS  rppd w=1u l=5.5u b=0
+xrln13 LN12 LN13 VSS  rppd w=1u l=5.5u b=0
+xrln14 LN13 LN14 VSS  rppd w=1u l=5.5u b=0
+xrln15 LN14 LN15 VSS  rppd w=1u l=5.5u b=0
+xrln16 LN15 LN16 VSS  rppd w=1u l=5.5u b=0
+xrln17 LN16 LN17 VSS  rppd w=1u l=5.5u b=0
+xrln18 LN17 LN18 VSS  rppd w=1u l=5.5u b=0
+xrln19 LN18 LN19 VSS  rppd w=1u l=5.5u b=0
+xrln20 LN19 LN20 VSS  rppd w=1u l=5.5u b=0
+xrln21 LN20 LN21 VSS  rppd w=1u l=5.5u b=0
+xrln22 LN21 LN22 VSS  rppd w=1u l=5.5u b=0
+xrln23 LN22 OUTN VSS  rppd w=1u l=5.5u b=0
 
-* bleeders: 116 uA at gm/ID 12.3 (VDSAT 0.16 V), 6u fingers as in the bias
+* bleeders: 126 uA at gm/ID 12.3 (VDSAT 0.16 V), 6u fingers as in the bias
 * core, wide enough to stay saturated at 1.08 V with the output at 0.8 V
-* trims: 34 uA at tt, 49 uA at ss_1v08_85
-xm7   OUTP VBP  VDDA VDDA sg13_lv_pmos w=144u l=1u ng=24 ad=41.76p as=41.76p pd=288.6u ps=288.6u
-xm8   OUTN VBP  VDDA VDDA sg13_lv_pmos w=144u l=1u ng=24 ad=41.76p as=41.76p pd=288.6u ps=288.6u
+* trims: the rest of the pair current, about 35 uA at tt, set by the replica loop
+xm7   OUTP VBP  VDDA VDDA sg13_lv_pmos w=156u l=1u ng=26 ad=45.24p as=45.24p pd=312.6u ps=312.6u
+xm8   OUTN VBP  VDDA VDDA sg13_lv_pmos w=156u l=1u ng=26 ad=45.24p as=45.24p pd=312.6u ps=312.6u
 xm9   OUTP TRIM VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8 ad=13.92p as=13.92p pd=96.58u ps=96.58u
 xm10  OUTN TRIM VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8 ad=13.92p as=13.92p pd=96.58u ps=96.58u
 
@@ -89,7 +111,7 @@ xm10  OUTN TRIM VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8 ad=13.92p as=13.92p pd=96
 xm11  REP  INP  SR   VSS  sg13_lv_nmos w=4u l=0.3u ng=5 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xm12  REP  INN  SR   VSS  sg13_lv_nmos w=4u l=0.3u ng=5 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xm13  SR   VBN  VSS  VSS  sg13_lv_nmos w=80u l=1u ng=20 ad=23.2p as=23.2p pd=160.6u ps=160.6u
-xm14  REP  VBP  VDDA VDDA sg13_lv_pmos w=72u l=1u ng=12 ad=20.88p as=20.88p pd=144.6u ps=144.6u
+xm14  REP  VBP  VDDA VDDA sg13_lv_pmos w=78u l=1u ng=13 ad=22.62p as=22.62p pd=156.6u ps=156.6u
 xm15  REP  TRIM VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4 ad=6.96p as=6.96p pd=48.58u ps=48.58u
 
 * Half-width units are 5.53u long, which makes them exactly twice the unit.
@@ -105,7 +127,17 @@ xrr9  LR8  LR9  VSS  rppd w=0.5u l=5.53u b=0
 xrr10 LR9  LR10 VSS  rppd w=0.5u l=5.53u b=0
 xrr11 LR10 LR11 VSS  rppd w=0.5u l=5.53u b=0
 xrr12 LR11 LR12 VSS  rppd w=0.5u l=5.53u b=0
-xrr13 LR12 REP  VSS  rppd w=0.5u l=5.53u b=0
+xrr13 LR12 LR13 VSS  rppd w=0.5u l=5.53u b=0
+xrr14 LR13 LR14 VSS  rppd w=0.5u l=5.53u b=0
+xrr15 LR14 LR15 VSS  rppd w=0.5u l=5.53u b=0
+xrr16 LR15 LR16 VSS  rppd w=0.5u l=5.53u b=0
+xrr17 LR16 LR17 VSS  rppd w=0.5u l=5.53u b=0
+xrr18 LR17 LR18 VSS  rppd w=0.5u l=5.53u b=0
+xrr19 LR18 LR19 VSS  rppd w=0.5u l=5.53u b=0
+xrr20 LR19 LR20 VSS  rppd w=0.5u l=5.53u b=0
+xrr21 LR20 LR21 VSS  rppd w=0.5u l=5.53u b=0
+xrr22 LR21 LR22 VSS  rppd w=0.5u l=5.53u b=0
+xrr23 LR22 REP  VSS  rppd w=0.5u l=5.53u b=0
 
 .ends residue_amp_core
 

@@ -226,3 +226,23 @@ def test_worst_both_orders():
         measure.worst([1.0, float("nan")])
     with pytest.raises(ValueError):
         measure.worst([1.0], key="mean")
+
+
+# ------------------------------------------------------------------------------
+# Fine flash count of the clocked front end
+# ------------------------------------------------------------------------------
+
+def test_fine_flash_ideal_count():
+    from meadow.post.stage_gain import ideal_count
+    step = 31.25e-3
+    out = np.array([-1.0, -0.46, -0.01, 0.01, 0.2, 0.47, 1.0])
+    assert list(ideal_count(out, step)) == [0, 1, 15, 16, 22, 31, 31]
+
+
+def test_fine_flash_count_reads_after_the_rise():
+    from meadow.post.stage_gain import flash_count
+    times = np.array([0.0, 5e-9, 6e-9, 20e-9, 30e-9])
+    early = np.array([0.0, 0.0, 1.2, 1.2, 1.2])
+    late = np.array([0.0, 0.0, 0.0, 0.0, 1.2])
+    counts = flash_count(times, [early, late, late], np.array([1e-9]), 0.6)
+    assert list(counts) == [1]
