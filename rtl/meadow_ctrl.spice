@@ -55,16 +55,18 @@ xbuf_pda  PDA  pda_a  VDDD VSS sg13g2_buf_1
 
 * Every bridge is given 100 ps, because XSPICE would otherwise add 1 ns at
 * each. 100 ps is near a std cell's own delay and small against the 2 ns
-* from a coarse decision to its use.
-.model meadow_ctrl_in  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+* from a coarse decision to its use. The input bridge has one threshold at
+* mid-supply and no unknown band: a clock that landed in the band on an
+* analog time point reached the logic as 1, x, 0, and Verilog counted two
+* falling edges.
+.model meadow_ctrl_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=100p fall_delay=100p
 * ngspice lowercases the image path, so the checkout's path must have no
 * capitals. A wrong path only prints "Unable to open input file" and leaves
 * every output low.
-* The co-simulation output keeps 1 ns, longer than the largest time step.
-* With 100 ps, an output that fell inside a long step cut the step short and
-* dropped the input changes queued behind it, so coarse bits and clock edges
-* went missing in the chain.
+* The co-simulation output keeps 1 ns, longer than the largest time step, so
+* an output never cuts a step short, which makes d_cosim drop the input
+* changes queued behind it.
 .model meadow_ctrl_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/meadow_ctrl.vvp"] delay=1n
 .model meadow_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
