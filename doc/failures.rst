@@ -1,0 +1,189 @@
+=============================================
+meadow-twostep design failures
+=============================================
+
+Each entry is a failure met while the blocks were built, with its cause and
+its fix. Runs are named as in the README's table of results.
+
+1. Ladder taps pulled in by the power-down switches
+====================================================
+
+The first coarse ladder put a 16 um PMOS at VREFP and an 8 um NMOS at VREFN
+in series with the string. In a plain ngspice run at tt and 1.08 V, T1 sat
+27 mV above its ideal level and T31 as far below, because each switch
+carried about 280 Ohm at its low overdrive. The switches were widened to
+240 um and 120 um (about 19 Ohm each) and the two end segments shortened by
+that resistance. T1 and T31 are now within 0.2 mV of ideal.
+
+2. Phase generator output stuck
+===============================
+
+PH1 never moved in the first phase_gen run. The kit's standard cells take
+the output first (Y A), and one inverter of the bottom-plate delay was
+written in the input-first order of the project's own delay stage. The
+instance was corrected.
+
+3. Bottom-plate switch weak at mid-rail
+========================================
+
+A 1 um / 2 um transmission gate measured 14.5 kOhm at 0.5 V at
+ss_1v08_85, five times its value near the rails, because the two
+thresholds nearly add up to the 1.08 V supply. Each unit's gate was made
+3 um / 6 um, so the sixteen units of a side track with a time constant of
+about 77 ps at the worst point, and the top-plate switch, which sits at the
+constant VCMI, was left to carry a fixed resistance.
+
+4. Chain conversion at 35 to 70 s of one core
+==============================================
+
+The first cost bench ran four conversions in 290 s. ngspice lowers trtol
+from 7 to 1 as soon as an XSPICE device is present, and the d_cosim logic
+is one. With `set xtrtol=7` the cost halved. The KLU solver, the default
+reltol of 1e-3 and a 250 ps cap on the time step brought it to 14 s a
+conversion at tt_1v20_27, within the budget of 20 s.
+
+5. Co-simulated logic outputs stuck low
+=======================================
+
+The ivlng bridge packs each port of the Verilog wrapper into one 32-bit
+word, so the 48-bit input vector was scrambled and the outputs never moved.
+The wrapper now takes two input vectors (control with the clock, reset, PD
+and the coarse bits, and the fine bits). Its time unit was also made 1 ps,
+because with a 1 ns unit a clock edge and a comparator output in the same
+nanosecond could swap order.
+
+6. Co-simulation image not found
+================================
+
+ngspice folds the d_cosim path argument to lower case. With a capital
+letter in the checkout's path it only prints "Unable to open input file",
+exits with 0, and every logic output stays low. The checkout path must be
+lower case. The logic's own test fails on that message.
+
+7. DV unknown at the first check
+================================
+
+With PD high from time zero the asynchronous clear never saw an edge, so DV
+stayed unknown until the first CLK fall. The logic testbench now starts
+with reset and PD low and asserts both within the first 2 ns.
+
+8. Codes off by two coarse steps for several conversions
+========================================================
+
+The first sine runs at tt_1v20_27 gave 8 dB SNDR. The codes were right in
+most conversions, but ran 32 high for eight conversions in a row and froze
+for two more, while the comparator outputs in the same run were right. A
+trace written by the co-simulated logic showed CLK arriving as 1, x, 0 at
+some falls: the input bridge had an unknown band between 0.45 and 0.55 of
+the supply, and whenever an analog time point fell inside it Verilog saw
+two falling edges, so the output register moved twice and the wake counter
+counted twice. The bridge now has a single threshold at mid-supply. The
+co-simulation output delay was also raised from 100 ps to 1 ns, longer than
+any time step, because d_cosim drops queued input changes when an output
+cuts a step short.
+
+9. Stage steps growing toward the range edges
+=============================================
+
+The clocked front end gave output steps from 144 to 179 mV per 15 mV of
+input, larger at the edges. Each Cgd neutralising device had its source on
+the floating amplifier input and, with its drain at the low output, leaked
+up to 66 nA out of the top plate at full scale. The device now has only its
+gate on the input, drain and source on the opposite output, at half the
+pair's width, so its two overlaps match one pair Cgd.
+
+10. Amplifier gain 8% low at ss_1v08_85
+=======================================
+
+The VBN diode sat at 0.33 V while the tails ran at 0.1 V, so the tail
+current missed its ratio to the bias core. The VBN reference now copies the
+tail VDS through a pair finger at VCMI. A gain error of -5.9% remains at
+ss_1v08_85, because the output resistance of pair and bleeders lies in
+parallel with RL (open).
+
+11. Output common mode spread by mismatch
+=========================================
+
+With l = 0.5 um tails in weak inversion the output common mode had 37 mV
+sigma over 20 samples at tt. The tails were made 1 um long, which gave
+17.8 mV. The replica's own mismatch is still uncorrected (open).
+
+12. Replica loop measure failed at ss_1v08_0
+============================================
+
+A 1 kH and 1 F loop break left the operating point unsolved. The loop is
+now broken by a series voltage source at the error amplifier's gate.
+
+13. Bias start-up passed with VBN still moving
+==============================================
+
+bias_start checked only the core current, while VBN, VBP and VCMI took
+400 ns more to settle. All three are now held to 1%, and the amplifier's
+output common mode is printed as amp_ns.
+
+14. ra_hd3 could not run in sign-off
+====================================
+
+The bench read the pair's VDSAT by device name, and sign-off renumbers
+devices. The VDS margin now comes from node voltages less a stated VDSAT
+estimate of 195 mV, the model's largest at ss_1v08_85.
+
+15. Amplifier tau of 4.35 ns
+============================
+
+With 16 load units and the full fine flash the output time constant was
+4.35 ns at tt. RL was cut to 13 units, 4.0 ns at ss_1v08_0, and later
+raised again for the stage gain (entry 17).
+
+16. Operating point lost on the floating top plates
+===================================================
+
+Once the neutralising devices left the inputs, the top plates had no DC
+path while the clock was low, and the operating point of the clocked
+front end failed with a singular matrix. The benches' clock now starts
+high, in tracking, and power-down holds the phase generator in tracking,
+so the top plates sit on VCMI, which ra_bias pulls to VSS.
+
+17. Stage gain of 6.57 instead of 8
+===================================
+
+The clocked front end measured alpha = 0.78 and alpha A = 6.57 at tt, not
+the 0.91 of the first cut, which had leaked charge off the top plates. The
+output resistance of pair, bleeder and trim (about 14 kOhm) sets most of
+the gain, so RL went from 13 to 23 units for alpha A = 7.99, and the
+bleeders were widened by one finger in eight to keep the output common
+mode within the trim range.
+
+18. Fine codes compressed by the flash's own kickback
+=====================================================
+
+With the stage gain right, the fine flash still counted 23 where the
+amplifier output called for 28, and 19 for 22 (flashkick run, tt). When the
+flash fires, the tail node of each PMOS-input comparator jumps and its
+input devices pull the amplifier outputs, which sit behind 20 kOhm, up by
+130 mV in common mode and together by 40% in difference. The compensating
+devices on CLKB were a quarter of the input width and cancelled only part
+of it. Widths of 0.5, 0.8, 1.0 and 1.3 um gave 23, 26, 29 and 31 counts
+at 28 expected. The reset of the top plates was also moved from 0.86 ns
+to about 1.8 ns after the rise, to leave the flash undisturbed until it has
+integrated.
+
+19. Outer coarse comparators never fired
+========================================
+
+An NMOS-input coarse comparator with 18 um by 0.5 um inputs, sized for a
+4 mV offset sigma and fast enough at ss_1v08_85 (1.33 ns), made C stay
+within 3 and 11 in the chain at tt. Its 14 input pairs kicked INP and INN,
+which sit behind the bench's 100 Ohm, by about 150 mV each time they fired,
+and the comparators decided inside that kick. The coarse comparator now
+uses the fine comparator's PMOS topology with 3 um by 0.7 um inputs and
+kickback devices scaled with them.
+
+20. Standby current of 35 uA at tt and 85 C
+===========================================
+
+With power-down holding CK high, the fine flash sat in its firing state
+with its inputs and ladder taps unpowered, so its latch nodes could float
+into the set-reset latches. At ff_1v32_0 and 85 C the total was 1.9 uA,
+at tt and 85 C 35 uA. Power-down now also holds CLKF low, so every
+comparator rests in reset.
