@@ -1,17 +1,20 @@
 * ==========================================================================
 * coarse_comparator.spice   StrongARM comparator of the coarse flash
 * ==========================================================================
-* PMOS inputs with small gates. An NMOS cut with 18 um inputs met the speed
-* at ss_1v08_85, but in the chain its 14 input pairs kicked INP, behind the
-* bench's 100 Ohm, by about 150 mV at each firing, and the outer comparators
-* never fired.
+* PMOS inputs with small gates. All 14 comparators hang on INP and INN,
+* behind the bench's 100 Ohm, and as they fire their tails kick the
+* strongly conducting gate of each outer comparator up by tens of mV, while
+* its ladder tap serves only two comparators. The outer thresholds moved by
+* 41 mV with 3 um by 0.7 um inputs and by about 10 mV with 1 um by 0.35 um
+* (coarsebank runs, tt). An NMOS cut with 18 um inputs kept the outer
+* comparators from firing at all.
 
 .subckt coarse_comparator INP INN REFP REFN CLK OUT OUTB VDDA VSS
 
 * ------------------------------------------------------------------------
 * Clock inverter
 * ------------------------------------------------------------------------
-* drives about 50 fF of tail, reset and dummy gates
+* drives the tail and reset gates with sharp edges
 XCKN  CLKB  CLK   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XCKP  CLKB  CLK   VDDA  VDDA  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
@@ -19,16 +22,16 @@ XCKP  CLKB  CLK   VDDA  VDDA  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.5
 * Tail and input pairs
 * ------------------------------------------------------------------------
 * tail: minimum length, scaled with the inputs
-XT    TAIL  CLKB  VDDA  VDDA  sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XT    TAIL  CLKB  VDDA  VDDA  sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* inputs: sigma Vt 2.2/sqrt(2.1) = 1.5 mV, 1.5 times the fine gate area
-* for the coarse budget of 4 mV sigma (fine: 4.86 mV measured at 1.4 um2)
+* inputs: small for the kick, at the cost of offset: sigma Vt 2.2/sqrt(0.35)
+* = 3.7 mV a device, against the 4 mV sigma of the redundancy budget
 * INP and REFN share DP, INN and REFP share DQ, so the latch decides
 * on (INP - INN) - (REFP - REFN).
-XI1   DP    INP   TAIL  VDDA  sg13_lv_pmos w=3u l=0.7u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XR1   DP    REFN  TAIL  VDDA  sg13_lv_pmos w=3u l=0.7u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XI2   DQ    INN   TAIL  VDDA  sg13_lv_pmos w=3u l=0.7u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XR2   DQ    REFP  TAIL  VDDA  sg13_lv_pmos w=3u l=0.7u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XI1   DP    INP   TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XR1   DP    REFN  TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XI2   DQ    INN   TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XR2   DQ    REFP  TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * ------------------------------------------------------------------------
 * Latch
@@ -47,15 +50,11 @@ XS3   DP    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd
 XS4   DQ    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ------------------------------------------------------------------------
-* Kickback compensation
+* Kickback
 * ------------------------------------------------------------------------
-* Inverted during reset, so as CLKB falls their channel charge leaves the
-* gates and cancels the kick of the input devices as TAIL and DP rise.
-* Scaled with the inputs from the fine comparator's 0.95 um.
-XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=1.4u l=0.7u ad=0.406p as=0.406p pd=3.38u ps=3.38u
-XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=1.4u l=0.7u ad=0.406p as=0.406p pd=3.38u ps=3.38u
-XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=1.4u l=0.7u ad=0.406p as=0.406p pd=3.38u ps=3.38u
-XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=1.4u l=0.7u ad=0.406p as=0.406p pd=3.38u ps=3.38u
+* No dummies on CLKB here. They act at the CLKB edge, the 100 Ohm source has
+* restored the input before the tail's kick arrives, and with them the
+* outer thresholds moved further (coarsebank runs, tt).
 
 * ------------------------------------------------------------------------
 * NOR set-reset latch

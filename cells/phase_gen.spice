@@ -33,10 +33,22 @@ xtrack   TRACKB CK DL10    VDDA VSS sg13g2_nand2_1
 xph1e    PH1E  TRACKB      VDDA VSS sg13g2_inv_4
 xph1eb   PH1EB PH1E        VDDA VSS sg13g2_inv_8
 
-* bottom-plate phase, 0.3 ns behind PH1E
-xbl1     TRACKB BL1        VDDA VSS phase_delay
-xbl2     BL2   BL1         VDDA VSS sg13g2_inv_1
-xph1     PH1   BL2         VDDA VSS sg13g2_inv_8
+* Bottom-plate phase, about 1.4 ns behind PH1E. The bottom-plate switches
+* inject charge into INP and INN as they open, by an amount that follows
+* the signal, and the coarse flash integrates in the first few hundred ps
+* after the fall. Opened 0.3 ns after PH1E, they moved the outer coarse
+* thresholds by about 40 mV.
+xbl1    TRACKB BL1   VDDA VSS phase_delay
+xbl2    BL1   BL2    VDDA VSS phase_delay
+xbl3    BL2   BL3    VDDA VSS phase_delay
+xbl4    BL3   BL4    VDDA VSS phase_delay
+xbl5    BL4   BL5    VDDA VSS phase_delay
+xbl6    BL5   BL6    VDDA VSS phase_delay
+xbl7    BL6   BL7    VDDA VSS phase_delay
+xbl8    BL7   BL8    VDDA VSS phase_delay
+xbl9    BL8   BL9    VDDA VSS phase_delay
+xbl10   BL10  BL9    VDDA VSS sg13g2_inv_1
+xph1     PH1   BL10        VDDA VSS sg13g2_inv_8
 xph1b    PH1B  PH1         VDDA VSS sg13g2_inv_16
 
 * Residue phase, 8 stages behind CK. It rises about 1.4 ns after the fall,
