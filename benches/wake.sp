@@ -1,32 +1,30 @@
-wake: power-down release to settled codes and DV
+wake: power-down release to settled codes and DV, two release phases
 * ============================================================================
 * wake.sp              wake-up from power-down, two release phases
 * ============================================================================
+* One transient holds both releases, because the co-simulated logic cannot
+* be started twice in one ngspice run. The first release is 2 ns before the
+* CLK fall that clocks the synchroniser, the second 2 ns after a fall, from
+* a power-down entered while converting.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/chain.inc
 
-* DC input 4.5 LSB above the coarse level of C = 9 (code 164), far from
-* both neighbouring coarse thresholds, so the amplifier carries 140 mV
+* DC input 4.5 LSB above the coarse level of C = 8 (code 148), 13.7 mV
+* below the next coarse threshold, so the amplifier carries 140 mV
 .param vin = {2 * 0.5 / 16 + 4.5 * 1 / 256}
 vinp INPS 0 {vcm + vin / 2}
 vinn INNS 0 {vcm - vin / 2}
 
-* PD released 2 ns before the CLK fall that clocks the synchroniser,
-* then 2 ns after it
-.param release = 183n
-vpds PDL 0 pwl(0 {vdd} {release} {vdd} {release + 200p} 0)
+* power-down until 183 ns, again from 1500 to 1587 ns
+vpds PDL 0 pwl(0 {vdd} 183n {vdd} 183.2n 0 1500n 0 1500.2n {vdd} 1587n {vdd} 1587.2n 0)
 rpds PDL PDS 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
-tran 250p 1500n
-wrdata wake_early.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
-alterparam release = 187n
-reset
-tran 250p 1500n
-wrdata wake_late.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
+tran 250p 2900n
+wrdata wake.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
 .endc
 .end

@@ -64,8 +64,8 @@ def read_codes(path):
     return read_times, codes, dv
 
 
-def read_pd_release(path):
-    """Time at which PD falls through half its swing."""
+def read_pd_edges(path):
+    """Times at which PD falls (releases) and rises, through half its swing."""
     names, data = measure.read_wrdata(path)
     column = {name.lower(): k for k, name in enumerate(names)}
     if "v(pd)" not in column:
@@ -73,10 +73,9 @@ def read_pd_release(path):
     times, pd = data[:, column["time"]], data[:, column["v(pd)"]]
     level = 0.5 * (pd.max() + pd.min())
     high = pd > level
-    index = np.nonzero(high[:-1] & ~high[1:])[0]
-    if index.size != 1:
-        raise ValueError(f"{path}: expected one PD release, found {index.size}")
-    return times[index[0]]
+    falls = times[np.nonzero(high[:-1] & ~high[1:])[0]]
+    rises = times[np.nonzero(~high[:-1] & high[1:])[0]]
+    return falls, rises
 
 
 # ------------------------------------------------------------------------------

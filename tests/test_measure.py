@@ -246,3 +246,29 @@ def test_fine_flash_count_reads_after_the_rise():
     late = np.array([0.0, 0.0, 0.0, 0.0, 1.2])
     counts = flash_count(times, [early, late, late], np.array([1e-9]), 0.6)
     assert list(counts) == [1]
+
+
+# ------------------------------------------------------------------------------
+# Power-down edges of the wake record
+# ------------------------------------------------------------------------------
+
+def test_pd_edges_in_order(tmp_path):
+    from meadow import chain
+    times = np.linspace(0, 3e-6, 3001)
+    pd = np.where((times < 183e-9) | ((times >= 1500e-9) & (times < 1587e-9)), 1.2, 0.0)
+    path = tmp_path / "wake.dat"
+    with open(path, "w") as out:
+        out.write("time v(pd)\n")
+        for t, v in zip(times, pd):
+            out.write(f"{t:.6e} {v:.6e}\n")
+    releases, entries = chain.read_pd_edges(path)
+    assert releases == pytest.approx([183e-9, 1587e-9], abs=1.1e-9)
+    assert entries == pytest.approx([1500e-9], abs=1.1e-9)
+
+
+def test_pd_edges_need_pd(tmp_path):
+    from meadow import chain
+    path = tmp_path / "wake.dat"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
+    with pytest.raises(ValueError):
+        chain.read_pd_edges(path)
