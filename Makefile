@@ -34,8 +34,11 @@ include mk/rtl.mk
 # Conversion at typical
 # ------------------------------------------------------------------------------
 
+TYP_RUN := build/signoff/meadow.sim.sine/spec/sine/tt_1v20_27
+
 typ: netlist rtl
 	signoff sim signoff/meadow.toml sine --corner tt_1v20_27
+	cat $(TYP_RUN)/post.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,9 +16,9 @@ VDDA  vdda  0  {vdd}
 VCLK  clk_source  0  pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 RCLK  clk_source  clk_buffer  50
 
-* Pin and wire at the buffer input. Without them the 50 Ohm node has almost
-* no capacitance and a run can stop on a clock edge with 'timestep too small'.
-CCLK  clk_buffer  0  20f
+* Pin and clock wire at the buffer input. With 20 fF the 50 Ohm node still
+* stopped 3 of 40 mismatch samples on a clock edge with 'timestep too small'.
+CCLK  clk_buffer  0  100f
 XCLK  clk  clk_buffer  vdda  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------------

@@ -3,8 +3,8 @@ standby: analog supply and reference current in power-down
 * standby.sp           power-down current of the analog blocks
 * ============================================================================
 * The clock keeps running, as it may between transmit events. The converter
-* runs for six cycles before PD rises, so every latch holds a state that it
-* reached by deciding. Started in power-down, a set-reset latch can keep the
+* runs for six cycles before PD rises, while CLK is high, so every latch
+* holds a state that it reached by deciding. Started in power-down, a set-reset latch can keep the
 * balanced state of the operating point and draw crowbar current that no
 * part would. Current is the sum drawn from VDDA and the three references,
 * averaged over 1 us after 1.2 us in power-down.
@@ -14,7 +14,7 @@ standby: analog supply and reference current in power-down
 
 vinp INPS 0 {vcm + 0.2}
 vinn INNS 0 {vcm - 0.2}
-vpd  PDS  0 pwl(0 0 300n 0 300.2n {vdd})
+vpd  PDS  0 pwl(0 0 320n 0 321n {vdd})
 
 .control
 save i(vdda) i(vrefp) i(vrefn) i(vcm)

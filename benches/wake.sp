@@ -4,8 +4,8 @@ wake: power-down release to settled codes and DV, two release phases
 * ============================================================================
 * One transient holds both releases, because the co-simulated logic cannot
 * be started twice in one ngspice run. The first release is 2 ns before the
-* CLK fall that clocks the synchroniser, the second 2 ns after a fall, from
-* a power-down entered while converting.
+* CLK fall that clocks the synchroniser, the second 2 ns after a fall, each
+* from a power-down entered while converting.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/chain.inc
@@ -16,15 +16,17 @@ wake: power-down release to settled codes and DV, two release phases
 vinp INPS 0 {vcm + vin / 2}
 vinn INNS 0 {vcm - vin / 2}
 
-* power-down until 183 ns, again from 1500 to 1587 ns
-vpds PDL 0 pwl(0 {vdd} 183n {vdd} 183.2n 0 1500n 0 1500.2n {vdd} 1587n {vdd} 1587.2n 0)
+* Converting until 320 ns, then power-down until 783 ns and again from 2020
+* to 2087 ns. Started in power-down, the operating point failed at
+* ss_1v08_0.
+vpds PDL 0 pwl(0 0 320n 0 321n {vdd} 783n {vdd} 783.2n 0 2020n 0 2021n {vdd} 2087n {vdd} 2087.2n 0)
 rpds PDL PDS 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
-tran 250p 2900n
+tran 250p 3400n
 wrdata wake.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
 .endc
 .end

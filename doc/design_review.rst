@@ -26,10 +26,13 @@ results.
      - The floating top plate sees the pair's Cgd times (1 + A), so alpha
        falls to 0.6 and the MIM corner moves the stage gain by about 4%.
      - misses convert
-     - Each input gate is neutralised by a device of the pair's W and L from
-       the opposite drain, and the DAC units are 16 fF.
+     - Each input gate is neutralised by a half-width device of the pair's L
+       with drain and source on the opposite output, and the DAC units are
+       16 fF. alpha came out at 0.78, so RL was sized for alpha A = 8 on
+       the clocked front end.
      - stage_gain bench (clocked sampler, amplifier and 31 fine comparators)
-       prints alpha and alpha A at every corner; sine at every corner
+       prints alpha and alpha A at every corner, held by the project's row
+       stage_gain; sine at every corner
      - yes
    * - 2
      - DV rose 18 cycles after a two-flop synchroniser, up to 1.1 us after
@@ -59,11 +62,16 @@ results.
      - Kickback of the comparators sagged the coarse ladder and moved the
        outer thresholds by 14 to 40 mV.
      - breaks coarse redundancy
-     - Kickback compensation in both comparators, 0.3 pF cap_cmim on every
-       ladder tap.
-     - sine and ramp at every corner; a run of the outermost thresholds with
-       the real ladder and all neighbours firing
-     - chain benches yes, outer-threshold run no
+     - Fine comparators carry dummies on CLKB sized to cancel their kick on
+       the amplifier outputs. Coarse comparators have small inputs, because
+       dummies cannot act in time on the low-impedance input. Every ladder
+       tap has 0.3 pF of cap_cmim. The bottom plates open after the coarse
+       flash has integrated.
+     - stage_gain compares the fine flash's count with the amplifier output
+       before it fired (row flash_count); sine and ramp at every corner; a
+       run of the outermost coarse threshold in the front end (recorded in
+       the failure notes, not a bench of the project)
+     - flash_count yes, coarse outer-threshold bench no
    * - 6
      - In power-down the start-up's injection device turned fully on, about
        20 uA at the fast corner.

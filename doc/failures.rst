@@ -187,3 +187,20 @@ with its inputs and ladder taps unpowered, so its latch nodes could float
 into the set-reset latches. At ff_1v32_0 and 85 C the total was 1.9 uA,
 at tt and 85 C 35 uA. Power-down now also holds CLKF low, so every
 comparator rests in reset.
+
+21. Outer coarse thresholds 41 mV out with the PMOS coarse comparator
+=====================================================================
+
+With 3 um by 0.7 um PMOS inputs and dummies on CLKB, C13 did not fire below
+447 mV against its 406 mV threshold (a slow ramp through the front end with
+the real ladder, tt), and the sine clipped at codes 16 and 239. As the 14
+comparators fire, their tails kick the conducting gates on INP and INN up
+by about 25 mV in common mode and pull the difference together by 40 mV,
+while each ladder tap serves only two comparators and moves by 10 mV. An
+outer comparator then compares the low input with the low tap alone, so
+the common-mode kick counts in full. The bottom-plate switches, which had
+opened 0.3 ns after the top plate, were moved 1.4 ns later, with no
+change. The dummies made it worse (without them C13 fired at 434 mV),
+because the 100 Ohm source restores the input between their edge and the
+tail's kick. Inputs of 1 um by 0.35 um without dummies brought the outer
+threshold to within about 10 mV, at the cost of the offset budget.
