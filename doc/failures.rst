@@ -204,3 +204,28 @@ change. The dummies made it worse (without them C13 fired at 434 mV),
 because the 100 Ohm source restores the input between their edge and the
 tail's kick. Inputs of 1 um by 0.35 um without dummies brought the outer
 threshold to within about 10 mV, at the cost of the offset budget.
+
+22. Wake bench lost its logic on the second transient
+=====================================================
+
+The first wake deck ran two transients with alterparam and reset between
+them. The reset starts the co-simulated logic again, which Icarus cannot
+do in one ngspice run, so the second run had no logic ports at all. Both
+releases now lie in one transient.
+
+23. Operating points that fail in power-down
+============================================
+
+Decks that started in power-down failed their operating point (wake at
+ss_1v08_0), or kept a set-reset latch balanced at it and drew 297 uA
+(standby at ff_1v32_0 and 85 C). Both benches now convert for six cycles
+before PD rises. The standby figure is then 1.58 uA, but the wake deck's
+operating point still fails at ss_1v08_0 (open).
+
+24. Offset samples stopped in the clock buffer
+==============================================
+
+Three of the 40 mismatch samples of fine_offset stop with 'timestep too
+small' at a clock edge inside the bench's std-cell buffer. More capacitance
+at the buffer input (20 fF, then 100 fF) moved the failure but did not
+remove it (open). The 37 samples that run give 4.85 mV sigma.
