@@ -93,8 +93,10 @@ the output resistance of pair and bleeders lies in parallel with RL.
 
 The CPU cost of one conversion, from the cost bench (four conversions of the
 whole converter, `signoff sim signoff/meadow.toml cost --corner CORNER`,
-schematic), is COST_TT s of one core at tt_1v20_27 and COST_SS s at
-ss_1v08_85, against a budget of 20 s.
+schematic), is 10.85 s of one core at tt_1v20_27 and 11.89 s at
+ss_1v08_85, against a budget of 20 s. These ran with no other simulation on the
+machine but each other; with ten simulations sharing its eight cores the
+same deck took 18.3 s and 16.8 s.
 
 ## 3. Set-up and use
 
