@@ -228,4 +228,4 @@ operating point still fails at ss_1v08_0 (open).
 Three of the 40 mismatch samples of fine_offset stop with 'timestep too
 small' at a clock edge inside the bench's std-cell buffer. More capacitance
 at the buffer input (20 fF, then 100 fF) moved the failure but did not
-remove it (open). The 37 samples that run give 4.85 mV sigma.
+remove it (open). The 37 samples that run give 4.99 mV sigma with 100 fF.

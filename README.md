@@ -56,25 +56,21 @@ SystemVerilog in rtl/.
 
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
-figure comes from the schematic, in one `signoff run signoff/meadow.toml`
-on a clean clone. The wake, standby and fine_offset benches were changed
-after that run to get past failed simulations: standby_current comes from
-`signoff sim signoff/meadow.toml standby --corner ff_1v32_0 --at temp=85`
-on the final bench, and the wake and fine_offset figures in brackets from
-the earlier decks. No block is drawn yet, and the
-error-and-noise model is not built yet.
+figure comes from the schematic, in the `signoff run signoff/meadow.toml`
+of one `.ci/run` on a clean clone (35 min on eight cores, SIGNOFF OPEN). No
+block is drawn yet, and the error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
 | convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.12 dB | tt_1v20_27 | | yes |
 | convert, the same at every corner | at least 46 dB | 37.26 dB | ss_1v08_0 | 44.55 ss_1v08_85, 44.78 ff_1v32_0 | no |
 | transfer_error, 64-point ramp | at most 1 LSB | 1.328 LSB | ff_1v32_0 | 0.791 tt, 0.909 ss_1v08_85, 1.105 ss_1v08_0 | no |
-| wake_up, release to DV and settled codes | at most 1000 ns | no value | ss_1v08_0, operating point fails | 818.1 ns at tt, ss_1v08_85 and ff_1v32_0 (earlier deck) | no |
-| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | no value | ss_1v08_0, operating point fails | 1 at ss_1v08_85, 0 at tt and ff_1v32_0 (earlier deck) | no |
+| wake_up, release to DV and settled codes | at most 1000 ns | no value | ss_1v08_0, operating point fails | 818.1 ns at tt, ss_1v08_85 and ff_1v32_0 | no |
+| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | no value | ss_1v08_0, operating point fails | 1 at ss_1v08_85, 0 at tt and ff_1v32_0 | no |
 | active_power | at most 1.6 mW | 0.820 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1577 nA | ff_1v32_0, 85 C | | yes |
 | ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -41.32 dBc | ss_1v08_85 | -47.06 tt, -44.48 ss_1v08_0, -49.43 ff_1v32_0 | no |
-| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 3 samples stop in the clock buffer | 4.85 mV over the 37 that run | no |
+| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 3 samples stop in the clock buffer | 4.99 mV over the 37 that run | no |
 | bias_start | at most 1000 ns | 748.5 ns | ss_1v08_0 | 532.5 tt, 670.5 ss_1v08_85, 414.5 ff_1v32_0 | yes |
 | cm_loop_margin | at least 60 deg | 90.75 deg | ff_1v32_0 | 92.3 tt, 92.4 ss_1v08_85, 94.0 ss_1v08_0 | yes |
 | stage_gain, alpha A (project row) | 7.76 to 8.24 | 7.536 | ss_1v08_85 | 7.981 tt, 8.382 ss_1v08_0, 8.041 ff_1v32_0 | no |
