@@ -12,6 +12,15 @@ import numpy as np
 # Input
 # ------------------------------------------------------------------------------
 
+def record_path(argv, name):
+    """The record named on the command line, else name in $SIGNOFF_DIR."""
+    if len(argv) > 1:
+        return argv[1]
+    if "SIGNOFF_DIR" in os.environ:
+        return os.path.join(os.environ["SIGNOFF_DIR"], name)
+    raise ValueError("SIGNOFF_DIR is not set and no file was given")
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file with one header line of vector names.
 

@@ -2,7 +2,6 @@
 # ra_gain.py   residue amplifier gain and cubic term from the DC sweep
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
@@ -61,15 +60,8 @@ def edge_error_pct(vin, vout, gain):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], FILE)
-    else:
-        print("ra_gain: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
-        return 1
-
     try:
+        path = measure.record_path(argv, FILE)
         names, data = measure.read_wrdata(path)
         if "vid" not in names or "vod" not in names:
             raise ValueError(f"{path}: columns vid and vod expected, found {names}")

@@ -2,7 +2,6 @@
 # ra_hd3.py   residue amplifier HD3 from the transient record
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
@@ -79,15 +78,8 @@ def lowest_at_decisions(times, clock, *columns):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], FILE)
-    else:
-        print("ra_hd3: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
-        return 1
-
     try:
+        path = measure.record_path(argv, FILE)
         names, data = measure.read_wrdata(path)
         for name in ("time", "vod", "clock", "vds1", "vds2"):
             if name not in names:
