@@ -4,10 +4,11 @@ standby: analog supply and reference current in power-down
 * ============================================================================
 * The clock keeps running, as it may between transmit events. The converter
 * runs for six cycles before PD rises, while CLK is high, so every latch
-* holds a state that it reached by deciding. Started in power-down, a set-reset latch can keep the
-* balanced state of the operating point and draw crowbar current that no
-* part would. Current is the sum drawn from VDDA and the three references,
-* averaged over 1 us after 1.2 us in power-down.
+* holds a state that it reached by deciding. Started in power-down, a
+* set-reset latch can keep the balanced state of the operating point and
+* draw crowbar current that no part would. Current is the sum drawn from
+* VDDA and the three references, averaged over 1 us after 1.2 us in
+* power-down.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/chain.inc

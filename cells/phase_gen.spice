@@ -15,53 +15,56 @@ xpdinv   PDB   PD          VDDA VSS sg13g2_inv_1
 xgate    GATEB CLK PD      VDDA VSS sg13g2_nor2_1
 xck      CK    GATEB       VDDA VSS sg13g2_inv_2
 
-* Tracking starts about 1.8 ns after the rise. The fine comparators fire at
-* the rise and must finish integrating before the top plates are reset.
-xdl1   CK    DL1    VDDA VSS phase_delay
-xdl2   DL1   DL2    VDDA VSS phase_delay
-xdl3   DL2   DL3    VDDA VSS phase_delay
-xdl4   DL3   DL4    VDDA VSS phase_delay
-xdl5   DL4   DL5    VDDA VSS phase_delay
-xdl6   DL5   DL6    VDDA VSS phase_delay
-xdl7   DL6   DL7    VDDA VSS phase_delay
-xdl8   DL7   DL8    VDDA VSS phase_delay
-xdl9   DL8   DL9    VDDA VSS phase_delay
-xdl10  DL9   DL10   VDDA VSS phase_delay
+* Tracking starts ten stages after the rise, about 1.8 ns at tt by the
+* stage delay. The fine comparators fire at the rise and must finish
+* integrating before the top plates are reset.
+xdl1     CK    DL1         VDDA VSS phase_delay
+xdl2     DL1   DL2         VDDA VSS phase_delay
+xdl3     DL2   DL3         VDDA VSS phase_delay
+xdl4     DL3   DL4         VDDA VSS phase_delay
+xdl5     DL4   DL5         VDDA VSS phase_delay
+xdl6     DL5   DL6         VDDA VSS phase_delay
+xdl7     DL6   DL7         VDDA VSS phase_delay
+xdl8     DL7   DL8         VDDA VSS phase_delay
+xdl9     DL8   DL9         VDDA VSS phase_delay
+xdl10    DL9   DL10        VDDA VSS phase_delay
 xtrack   TRACKB CK DL10    VDDA VSS sg13g2_nand2_1
 
 * top-plate phase, opens at the fall
 xph1e    PH1E  TRACKB      VDDA VSS sg13g2_inv_4
 xph1eb   PH1EB PH1E        VDDA VSS sg13g2_inv_8
 
-* Bottom-plate phase, about 1.4 ns behind PH1E. The bottom-plate switches
+* Bottom-plate phase, nine stages behind PH1E, about 1.4 ns at tt by the
+* stage delay (not measured on its own). The bottom-plate switches
 * inject charge into INP and INN as they open, by an amount that follows
 * the signal, and the coarse flash integrates in the first few hundred ps
 * after the fall. Opened 0.3 ns after PH1E, they moved the outer coarse
 * thresholds by about 40 mV.
-xbl1    TRACKB BL1   VDDA VSS phase_delay
-xbl2    BL1   BL2    VDDA VSS phase_delay
-xbl3    BL2   BL3    VDDA VSS phase_delay
-xbl4    BL3   BL4    VDDA VSS phase_delay
-xbl5    BL4   BL5    VDDA VSS phase_delay
-xbl6    BL5   BL6    VDDA VSS phase_delay
-xbl7    BL6   BL7    VDDA VSS phase_delay
-xbl8    BL7   BL8    VDDA VSS phase_delay
-xbl9    BL8   BL9    VDDA VSS phase_delay
-xbl10   BL10  BL9    VDDA VSS sg13g2_inv_1
+xbl1     TRACKB BL1        VDDA VSS phase_delay
+xbl2     BL1   BL2         VDDA VSS phase_delay
+xbl3     BL2   BL3         VDDA VSS phase_delay
+xbl4     BL3   BL4         VDDA VSS phase_delay
+xbl5     BL4   BL5         VDDA VSS phase_delay
+xbl6     BL5   BL6         VDDA VSS phase_delay
+xbl7     BL6   BL7         VDDA VSS phase_delay
+xbl8     BL7   BL8         VDDA VSS phase_delay
+xbl9     BL8   BL9         VDDA VSS phase_delay
+xbl10    BL10  BL9         VDDA VSS sg13g2_inv_1
 xph1     PH1   BL10        VDDA VSS sg13g2_inv_8
 xph1b    PH1B  PH1         VDDA VSS sg13g2_inv_16
 
-* Residue phase, 8 stages behind CK. It rises about 1.4 ns after the fall,
-* once the coarse latches are valid, and falls about 1.4 ns after the rise,
-* after the fine flash has integrated and before PH1E resets the top plates.
-xrl1    CK    RL1    VDDA VSS phase_delay
-xrl2    RL1   RL2    VDDA VSS phase_delay
-xrl3    RL2   RL3    VDDA VSS phase_delay
-xrl4    RL3   RL4    VDDA VSS phase_delay
-xrl5    RL4   RL5    VDDA VSS phase_delay
-xrl6    RL5   RL6    VDDA VSS phase_delay
-xrl7    RL6   RL7    VDDA VSS phase_delay
-xrl8    RL7   RL8    VDDA VSS phase_delay
+* Residue phase, eight stages behind CK and never before PH1 has fallen. It
+* rises after the bottom plates have opened, once the coarse latches are
+* valid, and falls about 1.4 ns after the rise, after the fine flash has
+* integrated and before PH1E resets the top plates.
+xrl1     CK    RL1         VDDA VSS phase_delay
+xrl2     RL1   RL2         VDDA VSS phase_delay
+xrl3     RL2   RL3         VDDA VSS phase_delay
+xrl4     RL3   RL4         VDDA VSS phase_delay
+xrl5     RL4   RL5         VDDA VSS phase_delay
+xrl6     RL5   RL6         VDDA VSS phase_delay
+xrl7     RL6   RL7         VDDA VSS phase_delay
+xrl8     RL7   RL8         VDDA VSS phase_delay
 xph2     PH2   PH1 RL8     VDDA VSS sg13g2_nor2_2
 xph2b    PH2B  PH2         VDDA VSS sg13g2_inv_2
 
