@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables netlist typ check test signoff clean
+.PHONY: all tables netlist typ crossings check test signoff clean
 
 all: netlist rtl
 
@@ -39,6 +39,13 @@ TYP_RUN := build/signoff/meadow.sim.sine/spec/sine/tt_1v20_27
 typ: netlist rtl
 	signoff sim signoff/meadow.toml sine --corner tt_1v20_27
 	cat $(TYP_RUN)/post.log
+
+# ------------------------------------------------------------------------------
+# Amplifier benches at the crossings
+# ------------------------------------------------------------------------------
+
+crossings: netlist
+	$(PYTHON) crossings/run.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -31,11 +31,22 @@ def figure(output, name):
 
 
 # ------------------------------------------------------------------------------
-# HD3 from a transient record
+# HD3, swing and margins from a transient record
 # ------------------------------------------------------------------------------
 
+# lowest saturation column values at the decisions, in the order of SATURATION
+LEVELS = {
+    "vds_pair_p":  0.26,
+    "vds_pair_n":  0.25,
+    "vds_casc_p":  0.23,
+    "vds_casc_n":  0.24,
+    "vsd_bleed_p": 0.28,
+    "vsd_bleed_n": 0.27,
+}
+
+
 def write_sine(path, hd3_dbc, periods=4, frequency=1e6, amplitude=0.4, kickback=0.0,
-               clock=True, vds=True):
+               scale_p=1.0, scale_n=1.0, levels=LEVELS, drop=()):
     # uneven time steps, as ngspice writes them
     rng = np.random.default_rng(7)
     steps = rng.uniform(0.5, 1.5, 20000)
@@ -43,21 +54,25 @@ def write_sine(path, hd3_dbc, periods=4, frequency=1e6, amplitude=0.4, kickback=
     times = 0.5e-6 + times / times[-1] * periods / frequency
     phase = 2 * np.pi * frequency * times
     third = amplitude * 10 ** (hd3_dbc / 20)
-    values = amplitude * np.sin(phase) + third * np.sin(3 * phase + 0.3) + 0.01
+    signal = amplitude * np.sin(phase) + third * np.sin(3 * phase + 0.3)
 
     # 20 MHz clock rising 2 ns into each period, and a reset kickback that
     # depends on the signal and dies out 35 ns after each rise
     since_rise = (times - 2e-9) % 50e-9
-    level = np.where(since_rise < 25e-9, 1.2, 0.0)
+    clock = np.where(since_rise < 25e-9, 1.2, 0.0)
     bump = (since_rise > 25e-9) & (since_rise < 35e-9)
-    values = values + kickback * bump * (values / amplitude) ** 3
+    signal = signal + kickback * bump * (signal / amplitude) ** 3
 
-    # pair VDS: 0.25 V less half the output on one side, plus the same dip
-    vds1 = 0.45 - values / 2 - 0.1 * bump
-    vds2 = 0.45 + values / 2 - 0.1 * bump
+    # each side carries half the differential signal, scaled on its own
+    outp = 0.655 + scale_p * signal / 2
+    outn = 0.645 - scale_n * signal / 2
+    table = {"time": times, "vod": outp - outn, "clock": clock, "outp": outp, "outn": outn}
 
-    columns = ["time", "vod"] + (["clock"] if clock else []) + (["vds1", "vds2"] if vds else [])
-    table = {"time": times, "vod": values, "clock": level, "vds1": vds1, "vds2": vds2}
+    # saturation columns hold their level at the decisions and dip between them
+    for name, level in levels.items():
+        table[name] = level - 0.1 * bump
+
+    columns = [name for name in table if name not in drop]
     with open(path, "w") as handle:
         handle.write(" " + " ".join(columns) + "\n")
         for row in zip(*(table[name] for name in columns)):
@@ -70,14 +85,19 @@ def test_hd3_known_third(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "hd3_dbc") == pytest.approx(-50.0, abs=0.5)
     assert figure(result.stdout, "hd3_record_dbc") == pytest.approx(-50.0, abs=0.5)
+    assert figure(result.stdout, "swing_p_v") == pytest.approx(0.4, abs=0.003)
+    assert figure(result.stdout, "swing_n_v") == pytest.approx(0.4, abs=0.003)
 
 
 def test_hd3_decisions_clear_of_kickback(tmp_path):
+    # the kickback takes each side to 0.6 Vpp between the decisions, which
+    # neither the swing check nor the row may see
     write_sine(tmp_path / "ra_hd3.dat", -50.0, kickback=0.2)
     result = run_post("meadow.post.ra_hd3", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "hd3_dbc") == pytest.approx(-50.0, abs=0.5)
     assert figure(result.stdout, "hd3_record_dbc") > -40.0
+    assert figure(result.stdout, "swing_p_v") == pytest.approx(0.4, abs=0.003)
 
 
 def test_hd3_catches_factor_of_two(tmp_path):
@@ -88,15 +108,78 @@ def test_hd3_catches_factor_of_two(tmp_path):
     assert abs(figure(result.stdout, "hd3_dbc") - (-50.0)) > 5.0
 
 
-def test_vds_margin_at_decisions(tmp_path):
-    # lowest VDS is 0.45 - 0.2 = 0.25 V at the decisions; the dip between
-    # them reaches 0.15 V and must not count
-    write_sine(tmp_path / "ra_hd3.dat", -50.0)
+def test_half_swing_fails(tmp_path):
+    # half the swing reads 6 dB better HD3 and once passed the row
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, amplitude=0.2)
+    result = run_post("meadow.post.ra_hd3", tmp_path)
+    assert result.returncode != 0
+    assert "hd3_dbc" not in result.stdout
+    assert "OUTP" in result.stderr
+
+
+@pytest.mark.parametrize("scale", [0.94, 1.06])
+def test_swing_just_outside_window_fails(tmp_path, scale):
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, scale_p=scale, scale_n=scale)
+    result = run_post("meadow.post.ra_hd3", tmp_path)
+    assert result.returncode != 0
+    assert "hd3_dbc" not in result.stdout
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.03])
+def test_swing_just_inside_window_passes(tmp_path, scale):
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, scale_p=scale, scale_n=scale)
     result = run_post("meadow.post.ra_hd3", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "vds_low_mv") == pytest.approx(245.0, abs=2.0)
-    assert figure(result.stdout, "vds_margin_mv") == pytest.approx(
-        245.0 - 1000 * ra_hd3.VDSAT, abs=2.0)
+    assert figure(result.stdout, "swing_n_v") == pytest.approx(0.4 * scale, abs=0.003)
+
+
+@pytest.mark.parametrize("scale_p, scale_n, side", [(1.0, 0.5, "OUTN"), (0.5, 1.0, "OUTP")])
+def test_one_side_at_half_swing_fails(tmp_path, scale_p, scale_n, side):
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, scale_p=scale_p, scale_n=scale_n)
+    result = run_post("meadow.post.ra_hd3", tmp_path)
+    assert result.returncode != 0
+    assert "hd3_dbc" not in result.stdout
+    assert side in result.stderr
+
+
+def margins_of(tmp_path, levels):
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, levels=levels)
+    result = run_post("meadow.post.ra_hd3", tmp_path)
+    assert result.returncode == 0, result.stderr
+    return {name: figure(result.stdout, name)
+            for name in ("margin_mv", "margin_pair_mv", "margin_casc_mv", "margin_bleed_mv")}
+
+
+def test_margins_at_decisions(tmp_path):
+    # the dip of 0.1 V between the decisions must not count
+    margins = margins_of(tmp_path, LEVELS)
+    vdsat = ra_hd3.VDSAT
+    assert margins["margin_pair_mv"] == pytest.approx(1000 * (0.25 - vdsat["pair"]), abs=0.2)
+    assert margins["margin_casc_mv"] == pytest.approx(1000 * (0.23 - vdsat["casc"]), abs=0.2)
+    assert margins["margin_bleed_mv"] == pytest.approx(1000 * (0.27 - vdsat["bleed"]), abs=0.2)
+    assert margins["margin_mv"] == pytest.approx(margins["margin_casc_mv"], abs=0.05)
+
+
+@pytest.mark.parametrize("values", [
+    [0.21, 0.26, 0.27, 0.28, 0.29, 0.30],
+    [0.30, 0.29, 0.28, 0.27, 0.26, 0.21],
+])
+def test_margin_worst_first_and_last(tmp_path, values):
+    levels = dict(zip(LEVELS, values))
+    worst = min(levels, key=levels.get)
+    device = ra_hd3.SATURATION[worst]
+    margins = margins_of(tmp_path, levels)
+    assert margins["margin_mv"] == pytest.approx(1000 * (0.21 - ra_hd3.VDSAT[device]), abs=0.2)
+    assert margins[f"margin_{device}_mv"] == pytest.approx(margins["margin_mv"], abs=0.05)
+    for other in {"pair", "casc", "bleed"} - {device}:
+        assert margins[f"margin_{other}_mv"] > margins["margin_mv"] + 30.0
+
+
+def test_margin_below_vdsat_reads_negative(tmp_path):
+    levels = dict(LEVELS, vds_casc_n=0.17)
+    margins = margins_of(tmp_path, levels)
+    assert margins["margin_mv"] == pytest.approx(1000 * (0.17 - ra_hd3.VDSAT["casc"]), abs=0.2)
+    assert margins["margin_mv"] < 0.0
 
 
 def test_lowest_picks_either_side():
@@ -108,11 +191,13 @@ def test_lowest_picks_either_side():
     assert ra_hd3.lowest_at_decisions(times, clock, low, high) == pytest.approx(0.2)
 
 
-def test_hd3_without_vds(tmp_path):
-    write_sine(tmp_path / "ra_hd3.dat", -50.0, vds=False)
+@pytest.mark.parametrize("column", ["clock", "outp", "outn", *ra_hd3.SATURATION])
+def test_hd3_missing_column(tmp_path, column):
+    write_sine(tmp_path / "ra_hd3.dat", -50.0, drop=(column,))
     result = run_post("meadow.post.ra_hd3", tmp_path)
     assert result.returncode != 0
     assert "hd3_dbc" not in result.stdout
+    assert column in result.stderr
 
 
 def test_hd3_missing_file(tmp_path):
@@ -121,18 +206,17 @@ def test_hd3_missing_file(tmp_path):
     assert "hd3_dbc" not in result.stdout
 
 
-def test_hd3_garbled_file(tmp_path):
-    (tmp_path / "ra_hd3.dat").write_text(" time vod clock\n 0.0 0.1 0.0\n 1e-9 abc 1.2\n")
+@pytest.mark.parametrize("garble", ["abc", "1e-9 2e-9"])
+def test_hd3_garbled_line(tmp_path, garble):
+    path = tmp_path / "ra_hd3.dat"
+    write_sine(path, -50.0)
+    lines = path.read_text().splitlines()
+    lines[5000] = garble
+    path.write_text("\n".join(lines) + "\n")
     result = run_post("meadow.post.ra_hd3", tmp_path)
     assert result.returncode != 0
     assert "hd3_dbc" not in result.stdout
-
-
-def test_hd3_without_clock(tmp_path):
-    write_sine(tmp_path / "ra_hd3.dat", -50.0, clock=False)
-    result = run_post("meadow.post.ra_hd3", tmp_path)
-    assert result.returncode != 0
-    assert "hd3_dbc" not in result.stdout
+    assert ":5001:" in result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ra_hd3.py   residue amplifier HD3 from the transient record
+# ra_hd3.py   residue amplifier HD3, swing and saturation margin
 # ==============================================================================
 
 import sys
@@ -13,10 +13,34 @@ FILE   = "ra_hd3.dat"
 POINTS = 4096
 LEAD   = 0.5e-9    # sample this long before each clock rise (s)
 
-# The pair's VDSAT is not readable in a sign-off run, so the margin uses the
-# model's largest vdss of the pair over the four corners (ss_1v08_85).
-VDSAT  = 0.195     # V
+# peak-to-peak swing of each output at the decisions (V)
+SWING_MIN = 0.38
+SWING_MAX = 0.42
 
+# The device VDSAT is not readable in a sign-off run, because devices are
+# renumbered. Each class takes the model's largest vdss over the four corners.
+VDSAT = {
+    "pair":  0.195,    # V
+    "casc":  0.195,
+    "bleed": 0.195,
+}
+
+# saturation columns of the record and their device class
+SATURATION = {
+    "vds_pair_p":  "pair",
+    "vds_pair_n":  "pair",
+    "vds_casc_p":  "casc",
+    "vds_casc_n":  "casc",
+    "vsd_bleed_p": "bleed",
+    "vsd_bleed_n": "bleed",
+}
+
+COLUMNS = ("time", "vod", "clock", "outp", "outn") + tuple(SATURATION)
+
+
+# ------------------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------------------
 
 def _spectrum_hd3(record):
     record = record - record.mean()
@@ -42,6 +66,10 @@ def hd3_of_record(times, values, points=POINTS):
     grid = np.linspace(times[0], times[-1], points, endpoint=False)
     return _spectrum_hd3(np.interp(grid, times, values))
 
+
+# ------------------------------------------------------------------------------
+# Decisions of the fine comparators
+# ------------------------------------------------------------------------------
 
 def decision_instants(times, clock, lead=LEAD):
     """Instants just before each clock rise inside the record."""
@@ -71,26 +99,58 @@ def hd3_at_decisions(times, values, clock, lead=LEAD):
     return _spectrum_hd3(np.interp(instants, times, values))
 
 
+def swing_at_decisions(times, clock, values):
+    """Peak-to-peak of a column over the decision instants."""
+    sampled = np.interp(decision_instants(times, clock), times, values)
+    return float(sampled.max() - sampled.min())
+
+
 def lowest_at_decisions(times, clock, *columns):
     """Lowest value of any column at the decision instants."""
     instants = decision_instants(times, clock)
     return min(float(np.min(np.interp(instants, times, column))) for column in columns)
 
 
+def saturation_margins(times, clock, columns):
+    """Smallest margin above VDSAT of each device class at the decisions.
+
+    columns maps the names of SATURATION to their waveforms.
+    """
+    margins = {}
+    for name, device in SATURATION.items():
+        margin = lowest_at_decisions(times, clock, columns[name]) - VDSAT[device]
+        margins[device] = min(margin, margins.get(device, np.inf))
+    return margins
+
+
+def check_swing(swing_p, swing_n):
+    """Refuse a swing per side outside SWING_MIN to SWING_MAX."""
+    for side, swing in (("OUTP", swing_p), ("OUTN", swing_n)):
+        if not SWING_MIN <= swing <= SWING_MAX:
+            raise ValueError(f"{side} swings {swing:.4f} Vpp at the decisions, outside "
+                             f"{SWING_MIN} to {SWING_MAX} V, so HD3 is not taken at 0.8 Vppd")
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
         names, data = measure.read_wrdata(path)
-        for name in ("time", "vod", "clock", "vds1", "vds2"):
+        for name in COLUMNS:
             if name not in names:
                 raise ValueError(f"{path}: column {name} missing, found {names}")
-        times = data[:, names.index("time")]
-        values = data[:, names.index("vod")]
-        clock = data[:, names.index("clock")]
-        decisions = hd3_at_decisions(times, values, clock)
-        record = hd3_of_record(times, values)
-        vds_low = lowest_at_decisions(times, clock, data[:, names.index("vds1")],
-                                      data[:, names.index("vds2")])
+        column = {name: data[:, names.index(name)] for name in COLUMNS}
+        times, clock = column["time"], column["clock"]
+
+        decisions = hd3_at_decisions(times, column["vod"], clock)
+        record = hd3_of_record(times, column["vod"])
+        swing_p = swing_at_decisions(times, clock, column["outp"])
+        swing_n = swing_at_decisions(times, clock, column["outn"])
+        margins = saturation_margins(times, clock, column)
+        check_swing(swing_p, swing_n)
     except ValueError as error:
         print(f"ra_hd3: {error}", file=sys.stderr)
         return 1
@@ -99,8 +159,11 @@ def main(argv):
     # whole record also holds their reset kickback and is printed beside it.
     print(f"hd3_dbc = {decisions:.2f}")
     print(f"hd3_record_dbc = {record:.2f}")
-    print(f"vds_low_mv = {1000 * vds_low:.1f}")
-    print(f"vds_margin_mv = {1000 * (vds_low - VDSAT):.1f}")
+    print(f"swing_p_v = {swing_p:.4f}")
+    print(f"swing_n_v = {swing_n:.4f}")
+    print(f"margin_mv = {1000 * min(margins.values()):.1f}")
+    for device, margin in margins.items():
+        print(f"margin_{device}_mv = {1000 * margin:.1f}")
     return 0
 
 

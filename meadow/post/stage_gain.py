@@ -1,21 +1,35 @@
 # ==============================================================================
-# stage_gain.py   alpha and stage gain of the clocked front end
+# stage_gain.py   alpha, stage gain and settling of the clocked front end
 # ==============================================================================
 
+import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meadow import measure
 
-LEVELS = np.arange(-4, 5) * 15e-3
-FIRST_READ = 59.8e-9
-PERIOD = 50e-9
-COUNT_DELAY = 10e-9
-FINE = 31
+FILE          = "stage_gain.dat"
+LEVELS        = np.arange(-4, 5) * 15e-3
+FIRST_READ    = 59.8e-9
+PERIOD        = 50e-9
+COUNT_DELAY   = 10e-9
+FINE          = 31
 
+# settling estimate from three samples before each read
+SPACING       = 3e-9    # between the samples (s)
+SETTLE_MIN    = 0.1     # least |output| of a level that counts (V)
+SETTLE_LEVELS = 4       # least number of levels that count
+
+# A straight rise gives a ratio of 1 only to within rounding, so a ratio
+# closer to 1 than this (tau above 3 us) is refused as well.
+RATIO_EDGE    = 1e-3
+
+
+# ------------------------------------------------------------------------------
+# Fine flash
+# ------------------------------------------------------------------------------
 
 def ideal_count(out, step):
     """Fine comparators whose threshold (m - 16) step lies below each output."""
@@ -28,41 +42,100 @@ def flash_count(times, bits, read, threshold):
     return np.sum([np.interp(read + COUNT_DELAY, times, bit) > threshold for bit in bits], axis=0)
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "stage_gain.dat"
-    names, data = measure.read_wrdata(path)
-    column = {name.lower(): k for k, name in enumerate(names)}
-    times = data[:, column["time"]]
-    read = FIRST_READ + PERIOD * np.arange(LEVELS.size)
-    if read[-1] > times[-1]:
-        raise SystemExit(f"{path}: record ends at {times[-1]:.3e} s")
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
 
-    def at(name):
-        return np.interp(read, times, data[:, column[name]])
+def settling(times, vod, read, spacing=SPACING):
+    """Settling loss (%) and tau (ns), averaged over the levels that count.
 
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    step = 2 * (float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])) / 32
-    bits = [data[:, column[f"v(f{m})"]] for m in range(FINE)]
+    Three samples of the output, spacing apart and ending at each read,
+    give the final value of the exponential through them.
+    """
+    times = np.asarray(times, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    read = np.asarray(read, dtype=float)
+    v0, v1, v2 = (np.interp(read - k * spacing, times, vod) for k in (2, 1, 0))
 
-    top = at("v(topp)") - at("v(topn)")
-    out = at("v(outp)") - at("v(outn)")
-    stage = measure.poly_fit(LEVELS, out, 1)
-    alpha = -measure.poly_fit(LEVELS, top, 1)[1]
-    error = out - (stage[0] + stage[1] * LEVELS)
+    used = np.abs(v2) > SETTLE_MIN
+    if np.count_nonzero(used) < SETTLE_LEVELS:
+        raise ValueError(f"{np.count_nonzero(used)} levels exceed {SETTLE_MIN} V at the "
+                         f"output, {SETTLE_LEVELS} needed for the settling estimate")
+    v0, v1, v2, read = v0[used], v1[used], v2[used], read[used]
+
+    losses, taus = [], []
+    for t, a, b, c in zip(read, v0, v1, v2):
+        ratio = (c - b) / (b - a) if b != a else math.nan
+        if not 0.0 < ratio < 1.0 - RATIO_EDGE:
+            raise ValueError(f"read at {1e9 * t:.1f} ns: ratio {ratio:.4g} of successive "
+                             f"steps is not between 0 and 1, so the output is no settling "
+                             f"exponential")
+        final = c + (c - b) * ratio / (1.0 - ratio)
+        losses.append(100.0 * (final - c) / final)
+        taus.append(-spacing / math.log(ratio))
+    return float(np.mean(losses)), 1e9 * float(np.mean(taus))
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def _environment(name):
+    if name not in os.environ:
+        raise ValueError(f"{name} is not set")
+    return float(os.environ[name])
+
+
+def main(argv):
+    try:
+        path = measure.record_path(argv, FILE)
+        names, data = measure.read_wrdata(path)
+        column = {name.lower(): k for k, name in enumerate(names)}
+
+        def trace(name):
+            if name not in column:
+                raise ValueError(f"{path}: column {name} missing")
+            return data[:, column[name]]
+
+        times = trace("time")
+        read = FIRST_READ + PERIOD * np.arange(LEVELS.size)
+        if read[-1] + COUNT_DELAY > times[-1]:
+            raise ValueError(f"{path}: record ends at {times[-1]:.3e} s")
+
+        def at(name):
+            return np.interp(read, times, trace(name))
+
+        vdd = _environment("SIGNOFF_VDD")
+        step = 2 * (_environment("SIGNOFF_VREFP") - _environment("SIGNOFF_VREFN")) / 32
+        bits = [trace(f"v(f{m})") for m in range(FINE)]
+
+        # gain and linearity at the reads
+        top = at("v(topp)") - at("v(topn)")
+        out = at("v(outp)") - at("v(outn)")
+        stage = measure.poly_fit(LEVELS, out, 1)
+        alpha = -measure.poly_fit(LEVELS, top, 1)[1]
+        residual = out - (stage[0] + stage[1] * LEVELS)
+
+        loss, tau = settling(times, trace("v(outp)") - trace("v(outn)"), read)
+
+        counts = flash_count(times, bits, read, vdd / 2)
+        due = ideal_count(out, step)
+    except ValueError as error:
+        print(f"stage_gain: {error}", file=sys.stderr)
+        return 1
 
     print("stage_out_mv: " + " ".join(f"{1e3 * v:.1f}" for v in out))
     print(f"alpha = {alpha:.4f}")
     print(f"stage_gain = {stage[1]:.4f}")
     print(f"amp_gain = {stage[1] / alpha:.4f}")
     print(f"stage_offset_mv = {1e3 * stage[0]:.2f}")
-    print(f"stage_nonlinearity_mv = {1e3 * np.max(np.abs(error)):.2f}")
-
-    counts = flash_count(times, bits, read, vdd / 2)
-    due = ideal_count(out, step)
+    print(f"stage_nonlinearity_mv = {1e3 * np.max(np.abs(residual)):.2f}")
+    print(f"settling_loss_pct = {loss:.3f}")
+    print(f"tau_ns = {tau:.3f}")
     print("flash_counts: " + " ".join(f"{c}/{d}" for c, d in zip(counts, due)))
     print(f"flash_count_error = {np.max(np.abs(counts - due))}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,0 +1,215 @@
+# ==============================================================================
+# test_post_stage.py   known-answer tests of the stage gain post script
+# ==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from meadow.post import stage_gain
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+ALPHA    = 0.9
+GAIN     = 8.8       # amplifier gain, so the settled stage gain is 7.92
+TAU      = 5e-9
+RESIDUE  = 21e-9     # residue phase before each read
+STEP     = 2 * (0.85 - 0.35) / 32
+READS    = stage_gain.FIRST_READ + stage_gain.PERIOD * np.arange(stage_gain.LEVELS.size)
+
+
+def run_post(directory, argv=()):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT,
+                       SIGNOFF_VDD="1.2", SIGNOFF_VREFP="0.85", SIGNOFF_VREFN="0.35")
+    return subprocess.run([sys.executable, "-m", "meadow.post.stage_gain", *argv], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise AssertionError(f"{name} not printed")
+
+
+# ------------------------------------------------------------------------------
+# Synthetic record
+# ------------------------------------------------------------------------------
+
+def write_record(path, gain=GAIN, tau=TAU, start=None, linear=()):
+    """Residue phases that settle as exponentials from start toward the
+    final value, or rise in a straight line on the levels in linear.
+
+    start holds the output at the beginning of each phase, zero if None.
+    """
+    rng = np.random.default_rng(11)
+    steps = rng.uniform(0.05e-9, 0.25e-9, 4000)
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    times = times[times < 510e-9]
+
+    finals = gain * ALPHA * stage_gain.LEVELS
+    starts = np.zeros(finals.size) if start is None else np.asarray(start, dtype=float)
+    vod = np.zeros(times.size)
+    top = np.zeros(times.size)
+    bits = np.zeros((stage_gain.FINE, times.size))
+    for k, read in enumerate(READS):
+        phase = (times >= read - RESIDUE) & (times < read + 15e-9)
+        elapsed = times[phase] - (read - RESIDUE)
+        if k in linear:
+            vod[phase] = starts[k] + (finals[k] - starts[k]) * elapsed / RESIDUE
+        else:
+            vod[phase] = finals[k] + (starts[k] - finals[k]) * np.exp(-elapsed / tau)
+        top[(times >= read - 45e-9) & (times < read + 5e-9)] = -ALPHA * stage_gain.LEVELS[k]
+
+        # the flash fires 2 ns after the read on the output it saw
+        seen = np.interp(read, times, vod)
+        due = int(stage_gain.ideal_count(np.array([seen]), STEP)[0])
+        fired = (times > read + 2e-9) & (times < read + 20e-9)
+        bits[:due, fired] = 1.2
+
+    table = {"time": times, "v(clk)": np.zeros(times.size),
+             "v(topp)": 0.6 + top / 2, "v(topn)": 0.6 - top / 2,
+             "v(outp)": 0.65 + vod / 2, "v(outn)": 0.65 - vod / 2}
+    for m in range(stage_gain.FINE):
+        table[f"v(f{m})"] = bits[m]
+
+    with open(path, "w") as handle:
+        handle.write(" ".join(table) + "\n")
+        for row in zip(*table.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def expected_loss(gain=GAIN, tau=TAU, start=None):
+    finals = gain * ALPHA * stage_gain.LEVELS
+    starts = np.zeros(finals.size) if start is None else np.asarray(start)
+    remaining = (finals - starts) * math.exp(-RESIDUE / tau)
+    used = np.abs(finals - remaining) > stage_gain.SETTLE_MIN
+    return float(np.mean(100 * remaining[used] / finals[used]))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settling_known_exponential(tmp_path):
+    write_record(tmp_path / "stage_gain.dat")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    loss = 100 * math.exp(-RESIDUE / TAU)
+    assert loss == pytest.approx(expected_loss())
+    assert figure(result.stdout, "settling_loss_pct") == pytest.approx(loss, abs=0.05)
+    assert figure(result.stdout, "tau_ns") == pytest.approx(1e9 * TAU, abs=0.05)
+
+    # the stage gain read at the CLK rise carries the same loss
+    settled = GAIN * ALPHA
+    assert figure(result.stdout, "alpha") == pytest.approx(ALPHA, abs=1e-4)
+    assert figure(result.stdout, "stage_gain") == pytest.approx(settled * (1 - loss / 100),
+                                                                abs=1e-3)
+    assert figure(result.stdout, "flash_count_error") == 0
+
+
+def test_settling_twice_the_tau(tmp_path):
+    write_record(tmp_path / "stage_gain.dat", tau=2 * TAU)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    loss = 100 * math.exp(-RESIDUE / (2 * TAU))
+    assert figure(result.stdout, "settling_loss_pct") == pytest.approx(loss, abs=0.05)
+    assert figure(result.stdout, "tau_ns") == pytest.approx(2e9 * TAU, abs=0.05)
+
+
+def test_settling_from_the_previous_level(tmp_path):
+    # each phase starts from the last output, so the loss differs by level
+    # and sign, and a start assumed at zero would read wrong
+    finals = GAIN * ALPHA * stage_gain.LEVELS
+    start = np.concatenate(([0.3], finals[:-1]))
+    write_record(tmp_path / "stage_gain.dat", start=start)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    loss = expected_loss(start=start)
+    assert abs(loss - 100 * math.exp(-RESIDUE / TAU)) > 0.2
+    assert figure(result.stdout, "settling_loss_pct") == pytest.approx(loss, abs=0.05)
+
+
+def test_settling_of_arrays_either_sign():
+    times = np.linspace(0.0, 30e-9, 3001)
+    rise = 0.4 * (1 - np.exp(-times / TAU))
+    read = np.full(4, 21e-9)
+    loss, tau = stage_gain.settling(times, rise, read)
+    assert loss == pytest.approx(100 * math.exp(-21e-9 / TAU), abs=0.01)
+    assert tau == pytest.approx(1e9 * TAU, abs=0.01)
+    assert stage_gain.settling(times, -rise, read) == pytest.approx((loss, tau))
+
+
+def test_straight_rise_fails(tmp_path):
+    write_record(tmp_path / "stage_gain.dat", linear=(2,))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "settling_loss_pct" not in result.stdout
+    assert "stage_gain" not in result.stdout
+
+
+def test_straight_rise_on_every_level_fails():
+    times = np.linspace(0.0, 30e-9, 3001)
+    with pytest.raises(ValueError):
+        stage_gain.settling(times, 0.02e9 * times, np.full(4, 21e-9))
+
+
+def test_output_moving_away_fails():
+    times = np.linspace(0.0, 30e-9, 3001)
+    with pytest.raises(ValueError):
+        stage_gain.settling(times, 0.2 * np.exp(times / TAU), np.full(4, 21e-9))
+
+
+def test_too_few_levels_fail(tmp_path):
+    # at a stage gain of 2 only the outer two levels pass 0.1 V
+    write_record(tmp_path / "stage_gain.dat", gain=2 / ALPHA)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "settling_loss_pct" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def test_stage_missing_file(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "stage_gain" not in result.stdout
+
+
+def test_stage_record_named_on_command_line(tmp_path):
+    path = tmp_path / "elsewhere.dat"
+    write_record(path)
+    result = run_post(tmp_path / "empty", [str(path)])
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "tau_ns") == pytest.approx(1e9 * TAU, abs=0.05)
+
+
+def test_stage_garbled_line(tmp_path):
+    path = tmp_path / "stage_gain.dat"
+    write_record(path)
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "stage_gain" not in result.stdout
+    assert ":701:" in result.stderr
+
+
+def test_stage_missing_column(tmp_path):
+    path = tmp_path / "stage_gain.dat"
+    write_record(path)
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(outn)", "v(outx)")
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "v(outn)" in result.stderr
