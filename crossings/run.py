@@ -32,26 +32,36 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # Runs
 # ------------------------------------------------------------------------------
 
+def log_of(bench, name):
+    return BUILD / f"{bench}.{name}.log"
+
+
 def simulate(bench, crossing):
-    """Figures of one run as {name: text}, or the reason it failed."""
     name, _, config, options = crossing
     out = BUILD / f"{bench}.{name}"
     command = ["signoff", "sim", config, bench, *options, "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = BUILD / f"{bench}.{name}.log"
-    log.write_text(" ".join(command) + "\n\n" + done.stdout + done.stderr)
+    log_of(bench, name).write_text(" ".join(command) + "\n\n" + done.stdout + done.stderr)
+
+
+def figures_of(bench, name):
+    """Figures of one run from its log as {name: text}, or the reason it failed."""
+    log = log_of(bench, name)
+    shown = log.relative_to(ROOT)
+    if not log.is_file():
+        return None, f"no log {shown}"
 
     # signoff prints one summary line for the run, "BENCH POINT: a=1, b=2"
-    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
+    lines = [line for line in log.read_text().splitlines() if line.startswith(f"{bench} ")]
     if len(lines) != 1:
-        return None, f"no summary line from signoff (exit {done.returncode}), see {log}"
+        return None, f"no summary line from signoff in {shown}"
     summary = lines[0].split(": ", 1)[1] if ": " in lines[0] else ""
 
     figures = {}
     for word in summary.split(", "):
         key, equals, value = word.partition("=")
         if not equals or not re.fullmatch(r"\w+", key) or not NUMBER.fullmatch(value):
-            return None, f"{summary} (see {log})"
+            return None, summary.replace(f"{ROOT}/", "") + f" ({shown})"
         figures[key] = value
     return figures, ""
 
@@ -104,12 +114,14 @@ def write_table(results):
 # Entry
 # ------------------------------------------------------------------------------
 
-def main():
+def main(argv):
+    # --table rewrites the table from the logs of the last runs
     BUILD.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        outcomes = list(pool.map(lambda job: simulate(*job), jobs))
-    results = {(bench, crossing[0]): outcome for (bench, crossing), outcome in zip(jobs, outcomes)}
+    if "--table" not in argv:
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            list(pool.map(lambda job: simulate(*job), jobs))
+    results = {(bench, crossing[0]): figures_of(bench, crossing[0]) for bench, crossing in jobs}
 
     failures = write_table(results)
     print(f"crossings: table in {RESULTS.relative_to(ROOT)}")
@@ -119,4 +131,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
