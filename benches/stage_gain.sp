@@ -23,6 +23,10 @@ vcm      VCMS    0   {vcm}
 rrefp    REFPS   VREFP   2
 rrefn    REFNS   VREFN   2
 rcm      VCMS    VCM     2
+* reference pins, bond wire and pad
+crefp    VREFP   0   2p
+crefn    VREFN   0   2p
+ccm      VCM     0   2p
 vpd      PD      0   0
 
 * clock
@@ -49,10 +53,10 @@ vlow  CL 0 0
 
 * front end
 xphase CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA 0 phase_gen
-xdac INP INN VREFP VREFN VCMI TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B
+xdac INP INN VREFP VREFN VCMIT TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B
 + CL CL CL CL CL CL CL CH CH CH CH CH CH CH VDDA 0 sampler_dac
-xamp TOPN TOPP OUTP OUTN VCM VBN VBP PD VDDA 0 residue_amp
-xbias PD VBN VBP VCMI VDDA 0 ra_bias
+xamp TOPN TOPP OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 0 residue_amp
+xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
 xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT20 FT19 FT18 FT17
 + FT16 FT15 FT14 FT13 FT12 FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 VDDA 0 fine_ladder
 .include $ROOT/benches/fine_flash.inc

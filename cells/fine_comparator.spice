@@ -53,15 +53,16 @@ XS4   DQ    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd
 * ------------------------------------------------------------------------
 * Inverted during reset, so as CLKB falls their channel charge leaves the
 * gates and cancels the kick of the input devices as TAIL and DP rise. The
-* amplifier outputs sit behind about 20 kOhm, so the 31 comparators' kick
-* pulls the residue itself: widths of 0.5, 0.8, 1.0 and 1.3 um counted
-* 23, 26, 29 and 31 where 28 was due (flashkick run, tt), and 0.95 um is
-* used. Their channel depends on the gate voltage as the input device's
-* does, which cancels the part of the kick that follows the signal.
-XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.95u l=0.7u ad=0.2755p as=0.2755p pd=2.48u ps=2.48u
-XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.95u l=0.7u ad=0.2755p as=0.2755p pd=2.48u ps=2.48u
-XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.95u l=0.7u ad=0.2755p as=0.2755p pd=2.48u ps=2.48u
-XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.95u l=0.7u ad=0.2755p as=0.2755p pd=2.48u ps=2.48u
+* amplifier outputs sit behind about 9 kOhm, so the 31 comparators' kick
+* still pulls the residue. Widths of 0.70, 0.75, 0.77, 0.80 and 0.95 um gave
+* a worst count error of 2, 2, 2, 2 and 3 over the four corners (stage_gain,
+* schematic), and 0.77 um errs by one at three corners and by two at
+* ff_1v32_0 only. Their channel depends on the gate voltage as the input
+* device's does, which cancels the part of the kick that follows the signal.
+XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
+XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
+XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
+XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
 
 * ------------------------------------------------------------------------
 * NOR set-reset latch

@@ -1,21 +1,19 @@
 * ==========================================================================
-* ra_bias.spice   constant-gm bias core with start-up and VCMI
+* ra_bias.spice   constant-gm bias, replicas and start-up
 * ==========================================================================
 * Sizes come from DC sweeps and operating points of the kit's models in
-* ngspice (schematic, tt_1v20_27 unless stated). Every branch carries about
-* 8.5 uA at tt, and the core resistor is made of the amplifier's rppd units.
+* ngspice (schematic); a figure names its corner. Every core branch carries
+* about 8.5 uA at tt, and the core resistor is made of the amplifier's rppd
+* units.
 
-.subckt ra_bias PD VBN VBP VCMI VDDA VSS
+.subckt ra_bias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA VSS
 
 * --------------------------------------------------------------------------
 * Beta-multiplier core
 * --------------------------------------------------------------------------
-* NMOS at the pair's own L, finger and current density, so gm tracks 1/R.
-* K = 8 keeps gm R within -7% and +5% of typical over the four corners,
-* flatter than K = 2 or 4 (operating points of the schematic).
+* K = 8 keeps gm R within -7% and +5% of typical over the four corners
 xm1   NG   NG   VSS  VSS  sg13_lv_nmos w=0.8u l=0.3u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 xm2   VPC  NG   NR   VSS  sg13_lv_nmos w=6.4u l=0.3u ng=8 ad=1.856p as=1.856p pd=13.38u ps=13.38u
-* PMOS with the bleeders' own finger and L
 xm3   NG   VPC  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xm4   VPC  VPC  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 * ten amplifier units
@@ -31,55 +29,92 @@ xrb9  RB8  RB9  VSS  rppd w=1u l=5.5u b=0
 xrb10 RB9  VSS  VSS  rppd w=1u l=5.5u b=0
 
 * --------------------------------------------------------------------------
+* Error amplifier reference
+* --------------------------------------------------------------------------
+* tails of the two error amplifiers, 8.5 uA per 2u
+xm5   VBN  VPC  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xm6   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* --------------------------------------------------------------------------
+* Gain lock current
+* --------------------------------------------------------------------------
+* The replica takes the cascode branch's 4.25 uA and the lock's share
+* through VLK.
+* The source strip bounds the lock's share near 20 uA at ff_1v32_0 with VLK
+* at its floor, so a lock that runs away cannot crush the cascodes.
+xm8   VCMI VLK  LS1  VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=25.16u ps=25.16u
+xrl1  VDDA LS1  VSS  rppd w=1u l=76u b=0
+
+* --------------------------------------------------------------------------
+* VCMI replica
+* --------------------------------------------------------------------------
+* One 2u finger of the pair over twelve times its tail (two units) at a
+* twelfth of its current, so the pair's sources sit at the replica's 0.1 V
+* whatever VGS does.
+xm11  VCMI VCMI RC0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xrc1  RC0  RC1  VSS  rppd w=1u l=5.5u b=0
+xrc2  RC1  RC2  VSS  rppd w=1u l=5.5u b=0
+* opens the replica in power-down, so VCMI carries no current
+xm12  RC2  PDB  VSS  VSS  sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xcv   VCMI VSS  cap_cmim w=20u l=20u
+
+* --------------------------------------------------------------------------
 * Bleeder reference
 * --------------------------------------------------------------------------
-* The bleeder gates hang on their own diode, outside the core's positive
-* feedback loop, which otherwise settles slowly with their 3 pF.
-xm5   VBP  NG   VSS  VSS  sg13_lv_nmos w=0.8u l=0.3u ad=0.232p as=0.232p pd=2.18u ps=2.18u
-xm6   VBP  VBP  VDDA VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=24.58u ps=24.58u
+* A third replica copies the VCMI replica's current into the bleeder diode,
+* so the bleeders take a fixed share of the pair current (8 fingers against
+* one, 40% at the nominal 250 uA) and can never starve the cascodes.
+xm13  VBP  VCMI RE0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xre1  RE0  RE1  VSS  rppd w=1u l=5.5u b=0
+xre2  RE1  VSS  VSS  rppd w=1u l=5.5u b=0
+xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * --------------------------------------------------------------------------
-* Tail reference
+* Top-plate common mode
 * --------------------------------------------------------------------------
-* A twentieth of a tail under one pair finger whose gate sits at VCMI, so
-* the reference runs at the tails' own VDS of about 0.1 V. A plain diode
-* sat at 0.33 V, and its triode tails took 20% less than their ratio.
-xm7   VBN  VPC  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-xm22  VBN  VCMI TX   VSS  sg13_lv_nmos w=0.8u l=0.3u ad=0.232p as=0.232p pd=2.18u ps=2.18u
-xm8   TX   VBN  VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-
-* --------------------------------------------------------------------------
-* Input common-mode replica
-* --------------------------------------------------------------------------
-* A pair-density diode over about 0.09 V of rppd puts VCMI at VGS + 0.09 V,
-* 0.57 V at tt and 0.54 to 0.60 V over the corners. A higher VCMI gives the
-* tails more VDS but takes it from the pair at the lowest drain, where it
-* costs more: VGS + 0.11 V read 1.7 dB worse HD3 at tt.
-xm9   VCMI VPC  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-xm10  VCMI VCMI NC   VSS  sg13_lv_nmos w=0.8u l=0.3u ad=0.232p as=0.232p pd=2.18u ps=2.18u
-xrc   NC   VSS  VSS  rppd w=1u l=40u b=0
+* VCMIT = VCMI + (VCM - VCMI) / 32, within 0.1 mV of the master's input
+* common mode, from a unit to VCMI and a strip 31 times longer to VCM. Only about 1% of this
+* ratio matters, because VCM - VCMI is below 0.15 V.
+xrt1  VCMIT VCMI VSS rppd w=1u l=5.5u b=0
+xrt2  VCMX VCMIT VSS rppd w=1u l=176u b=0
+* opened in power-down, so VCM feeds no current into the pulled-down VCMI
+xmt   VCMX PDB  VCM  VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * decoupling for the top-plate resets, about 2 pF
-xcd   VCMI VSS  cap_cmim w=36u l=36u
+xct   VCMIT VSS  cap_cmim w=36u l=36u
+
+* --------------------------------------------------------------------------
+* Cascode gate
+* --------------------------------------------------------------------------
+* 4.25 uA of the core through 42 kOhm into VCMI puts VCAS about 0.18 V above
+* it whatever the lock's current. A cascode-finger replica on a resistor
+* above the VCMI replica's source was tried and moved the pair's margin
+* with the core's PTAT current the same way, with no better HD3.
+xm15  VCAS VPC  VDDA VDDA sg13_lv_pmos w=3u l=1u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xrca  VCAS VCMI VSS  rppd w=1u l=160u b=0
 
 * --------------------------------------------------------------------------
 * Start-up
 * --------------------------------------------------------------------------
 * The pull-up is off and the sense node held low in power-down, so the
 * injection device stays open and the start-up draws nothing.
-xm11  SENSE PD   VDDA VDDA sg13_lv_pmos w=0.15u l=20u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
-xm12  SENSE NG   VSS  VSS  sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm13  SENSE PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm14  VPC  SENSE NG   VSS  sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm16  SENSE PD   VDDA VDDA sg13_lv_pmos w=0.15u l=20u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+xm17  SENSE NG   VSS  VSS  sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm18  SENSE PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm19  VPC  SENSE NG   VSS  sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * --------------------------------------------------------------------------
 * Power-down
 * --------------------------------------------------------------------------
-xm15  PDB  PD   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm16  PDB  PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xm17  VBP  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm18  VPC  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm19  NG   PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm20  VBN  PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm21  VCMI PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm20  PDB  PD   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm21  PDB  PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm22  VBP  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm23  VPC  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm24  NG   PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm25  VBN  PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* VCAS and VCMI low turn every pair and cascode off
+xm26  VCAS PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm27  VCMI PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* the lock's share off
+xm28  VLK  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 .ends ra_bias

@@ -1,172 +1,359 @@
 * ==========================================================================
-* residue_amp.spice   open-loop degenerated residue amplifier
+* residue_amp.spice   cascoded residue amplifier with gain lock
 * ==========================================================================
-* Sizes come from DC sweeps and operating points of the kit's models in
-* ngspice (schematic, tt_1v20_27 unless stated).
-* Every resistor of the gain is the rppd unit w=1u l=5.5u (about 1.5 kOhm),
-* so the gain moves by whole units of RL or by a parallel unit of 2 Rs.
-* The pair's output resistance, about 25 kOhm, sits in parallel with RL and
-* is part of the gain.
+* Every resistor that sets the gain is the rppd unit w=1u l=5.5u (about
+* 1.48 kOhm at tt), so the master copies the main amplifier by unit counts.
+* Sizes come from DC sweeps of the kit's models (schematic); a figure
+* names its corner.
 
-.subckt residue_amp_core INP INN OUTP OUTN VBN VBP REP TRIM VDDA VSS
+.subckt residue_amp_core INP INN OUTP OUTN CMS VCAS VBP VTRIM VDDA VSS
 
 * --------------------------------------------------------------------------
-* Input pair and degeneration
+* Pair, cascodes and degeneration
 * --------------------------------------------------------------------------
-* pair: 20 fingers of the bias core's 0.8u diode at about its current
-* density, 181 uA at gm/ID 10.8 and VDSAT 0.17 V, so gm follows 1/R
-xm1   OUTN INP  SP   VSS  sg13_lv_nmos w=16u l=0.3u ng=20 ad=4.64p as=4.64p pd=32.58u ps=32.58u
-xm2   OUTP INN  SN   VSS  sg13_lv_nmos w=16u l=0.3u ng=20 ad=4.64p as=4.64p pd=32.58u ps=32.58u
-* 2 Rs, one unit's value from four units in two strings, which halves
-* the unit's mismatch
-xrs1  SP   RS1  VSS  rppd w=1u l=5.5u b=0
-xrs2  RS1  SN   VSS  rppd w=1u l=5.5u b=0
-xrs3  SP   RS2  VSS  rppd w=1u l=5.5u b=0
-xrs4  RS2  SN   VSS  rppd w=1u l=5.5u b=0
+* pair: 24u/0.3u at 250 uA a side, small for alpha against 256 fF of DAC
+xm1    DN    INP   SP    VSS   sg13_lv_nmos w=24u l=0.3u ng=12 ad=6.96p as=6.96p pd=54.96u ps=54.96u
+xm2    DP    INN   SN    VSS   sg13_lv_nmos w=24u l=0.3u ng=12 ad=6.96p as=6.96p pd=54.96u ps=54.96u
+* cascodes: about 60 uA each after the bleeders, weak inversion, so they
+* need little of the 0.2 V between the pair's drain and the low output peak
+xm3    OUTN  VCAS  DN    VSS   sg13_lv_nmos w=48u l=0.2u ng=24 ad=13.92p as=13.92p pd=109.9u ps=109.9u
+xm4    OUTP  VCAS  DP    VSS   sg13_lv_nmos w=48u l=0.2u ng=24 ad=13.92p as=13.92p pd=109.9u ps=109.9u
 
-* tails: 20 times the VBN reference, gm/ID 15.5 at 181 uA
-* The tails run at VDS 0.085 V, under their VDSAT of 0.14 V, because every
-* 10 mV given to them is taken from the pair at the lowest drain, and the
-* VBN reference copies that VDS. Their area sets the output common-mode
-* error with mismatch: 37 mV sigma at l=0.5u, 18 mV at l=1u (20 samples).
-xm3   SP   VBN  VSS  VSS  sg13_lv_nmos w=160u l=1u ng=40 ad=46.4p as=46.4p pd=320.6u ps=320.6u
-xm4   SN   VBN  VSS  VSS  sg13_lv_nmos w=160u l=1u ng=40 ad=46.4p as=46.4p pd=320.6u ps=320.6u
-
-* Cgd neutralisation
-* Half-width devices of the pair's L with drain and source both on the
-* opposite output, so their two overlaps match one pair Cgd. The gate is
-* the only terminal on the input, because the floating top plate must see
-* no channel current: a device with its source on the input leaked up to
-* 66 nA into the low output at full scale.
-xm5   OUTP INP  OUTP VSS  sg13_lv_nmos w=8u l=0.3u ng=10 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xm6   OUTN INN  OUTN VSS  sg13_lv_nmos w=8u l=0.3u ng=10 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* tails: six units in parallel a side, 250 Ohm, 62 mV at 250 uA
+xrtp1   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtp2   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtp3   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtp4   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtp5   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtp6   SP     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn1   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn2   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn3   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn4   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn5   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+xrtn6   SN     VSS    VSS  rppd w=1u l=5.5u b=0
+* 2 Rs: one unit, so each side sees Rs || R_T = 185 Ohm
+xrs1   SP     SN     VSS  rppd w=1u l=5.5u b=0
 
 * --------------------------------------------------------------------------
-* Loads, bleeders and trims
+* Bleeders and common-mode trims
 * --------------------------------------------------------------------------
-* RL: 23 units, 34.5 kOhm. The output resistance of pair, bleeder and trim,
-* about 14 kOhm, lies in parallel and sets most of the gain, so RL was
-* sized on the clocked front end: alpha 0.78 and alpha A = 7.99 at tt
-* (stage_gain bench, schematic).
-xrlp1  VDDA LP1  VSS  rppd w=1u l=5.5u b=0
-xrlp2  LP1  LP2  VSS  rppd w=1u l=5.5u b=0
-xrlp3  LP2  LP3  VSS  rppd w=1u l=5.5u b=0
-xrlp4  LP3  LP4  VSS  rppd w=1u l=5.5u b=0
-xrlp5  LP4  LP5  VSS  rppd w=1u l=5.5u b=0
-xrlp6  LP5  LP6  VSS  rppd w=1u l=5.5u b=0
-xrlp7  LP6  LP7  VSS  rppd w=1u l=5.5u b=0
-xrlp8  LP7  LP8  VSS  rppd w=1u l=5.5u b=0
-xrlp9  LP8  LP9  VSS  rppd w=1u l=5.5u b=0
-xrlp10 LP9  LP10 VSS  rppd w=1u l=5.5u b=0
-xrlp11 LP10 LP11 VSS  rppd w=1u l=5.5u b=0
-xrlp12 LP11 LP12 VSS  rppd w=1u l=5.5u b=0
-xrlp13 LP12 LP13 VSS  rppd w=1u l=5.5u b=0
-xrlp14 LP13 LP14 VSS  rppd w=1u l=5.5u b=0
-xrlp15 LP14 LP15 VSS  rppd w=1u l=5.5u b=0
-xrlp16 LP15 LP16 VSS  rppd w=1u l=5.5u b=0
-xrlp17 LP16 LP17 VSS  rppd w=1u l=5.5u b=0
-xrlp18 LP17 LP18 VSS  rppd w=1u l=5.5u b=0
-xrlp19 LP18 LP19 VSS  rppd w=1u l=5.5u b=0
-xrlp20 LP19 LP20 VSS  rppd w=1u l=5.5u b=0
-xrlp21 LP20 LP21 VSS  rppd w=1u l=5.5u b=0
-xrlp22 LP21 LP22 VSS  rppd w=1u l=5.5u b=0
-xrlp23 LP22 OUTP VSS  rppd w=1u l=5.5u b=0
-xrln1  VDDA LN1  VSS  rppd w=1u l=5.5u b=0
-xrln2  LN1  LN2  VSS  rppd w=1u l=5.5u b=0
-xrln3  LN2  LN3  VSS  rppd w=1u l=5.5u b=0
-xrln4  LN3  LN4  VSS  rppd w=1u l=5.5u b=0
-xrln5  LN4  LN5  VSS  rppd w=1u l=5.5u b=0
-xrln6  LN5  LN6  VSS  rppd w=1u l=5.5u b=0
-xrln7  LN6  LN7  VSS  rppd w=1u l=5.5u b=0
-xrln8  LN7  LN8  VSS  rppd w=1u l=5.5u b=0
-xrln9  LN8  LN9  VSS  rppd w=1u l=5.5u b=0
-xrln10 LN9  LN10 VSS  rppd w=1u l=5.5u b=0
-xrln11 LN10 LN11 VSS  rppd w=1u l=5.5u b=0
-xrln12 LN11 LN12 VSS  rppd w=1u l=5.5u b=0
-xrln13 LN12 LN13 VSS  rppd w=1u l=5.5u b=0
-xrln14 LN13 LN14 VSS  rppd w=1u l=5.5u b=0
-xrln15 LN14 LN15 VSS  rppd w=1u l=5.5u b=0
-xrln16 LN15 LN16 VSS  rppd w=1u l=5.5u b=0
-xrln17 LN16 LN17 VSS  rppd w=1u l=5.5u b=0
-xrln18 LN17 LN18 VSS  rppd w=1u l=5.5u b=0
-xrln19 LN18 LN19 VSS  rppd w=1u l=5.5u b=0
-xrln20 LN19 LN20 VSS  rppd w=1u l=5.5u b=0
-xrln21 LN20 LN21 VSS  rppd w=1u l=5.5u b=0
-xrln22 LN21 LN22 VSS  rppd w=1u l=5.5u b=0
-xrln23 LN22 OUTN VSS  rppd w=1u l=5.5u b=0
-
-* bleeders: 126 uA at gm/ID 12.3 (VDSAT 0.16 V), 6u fingers as in the bias
-* core, wide enough to stay saturated at 1.08 V with the output at 0.8 V
-* trims: the rest of the pair current, about 35 uA at tt, set by the replica loop
-xm7   OUTP VBP  VDDA VDDA sg13_lv_pmos w=156u l=1u ng=26 ad=45.24p as=45.24p pd=312.6u ps=312.6u
-xm8   OUTN VBP  VDDA VDDA sg13_lv_pmos w=156u l=1u ng=26 ad=45.24p as=45.24p pd=312.6u ps=312.6u
-xm9   OUTP TRIM VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8 ad=13.92p as=13.92p pd=96.58u ps=96.58u
-xm10  OUTN TRIM VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8 ad=13.92p as=13.92p pd=96.58u ps=96.58u
+* They feed the cascode sources, not the outputs. There they take the same
+* share of the pair current off RL, with 0.7 V of VSD and behind the
+* cascode, so neither their gds nor their drain capacitance reaches the
+* output. At the outputs they had set HD3 (-44.7 dBc at ss_1v08_85) and a
+* third of tau.
+* bleeders: 4 fingers of the bias diode's 6u PMOS, a third of the pair current
+xm5    DN    VBP   VDDA  VDDA  sg13_lv_pmos w=24u l=1u ng=4 ad=6.96p as=6.96p pd=50.32u ps=50.32u
+xm6    DP    VBP   VDDA  VDDA  sg13_lv_pmos w=24u l=1u ng=4 ad=6.96p as=6.96p pd=50.32u ps=50.32u
+* trims: the rest of the pair current, 0 to about 150 uA, set by the
+* common-mode loop
+xm7    DN    VTRIM VDDA  VDDA  sg13_lv_pmos w=72u l=1u ng=12 ad=20.88p as=20.88p pd=151u ps=151u
+xm8    DP    VTRIM VDDA  VDDA  sg13_lv_pmos w=72u l=1u ng=12 ad=20.88p as=20.88p pd=151u ps=151u
 
 * --------------------------------------------------------------------------
-* Common-mode replica, half scale
+* Loads
 * --------------------------------------------------------------------------
-* The replica pair is split between INP and INN, so its source sits at the
-* main sources' common mode and the replica tail sees the main tails' VDS.
-xm11  REP  INP  SR   VSS  sg13_lv_nmos w=4u l=0.3u ng=5 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm12  REP  INN  SR   VSS  sg13_lv_nmos w=4u l=0.3u ng=5 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm13  SR   VBN  VSS  VSS  sg13_lv_nmos w=80u l=1u ng=20 ad=23.2p as=23.2p pd=160.6u ps=160.6u
-xm14  REP  VBP  VDDA VDDA sg13_lv_pmos w=78u l=1u ng=13 ad=22.62p as=22.62p pd=156.6u ps=156.6u
-xm15  REP  TRIM VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4 ad=6.96p as=6.96p pd=48.58u ps=48.58u
+* RL: nine units, 13.3 kOhm, in parallel with the sense string for a
+* differential load of six units (8.9 kOhm)
+xrlp1   VDDA   LP1    VSS  rppd w=1u l=5.5u b=0
+xrlp2   LP1    LP2    VSS  rppd w=1u l=5.5u b=0
+xrlp3   LP2    LP3    VSS  rppd w=1u l=5.5u b=0
+xrlp4   LP3    LP4    VSS  rppd w=1u l=5.5u b=0
+xrlp5   LP4    LP5    VSS  rppd w=1u l=5.5u b=0
+xrlp6   LP5    LP6    VSS  rppd w=1u l=5.5u b=0
+xrlp7   LP6    LP7    VSS  rppd w=1u l=5.5u b=0
+xrlp8   LP7    LP8    VSS  rppd w=1u l=5.5u b=0
+xrlp9   LP8    OUTP   VSS  rppd w=1u l=5.5u b=0
+xrln1   VDDA   LN1    VSS  rppd w=1u l=5.5u b=0
+xrln2   LN1    LN2    VSS  rppd w=1u l=5.5u b=0
+xrln3   LN2    LN3    VSS  rppd w=1u l=5.5u b=0
+xrln4   LN3    LN4    VSS  rppd w=1u l=5.5u b=0
+xrln5   LN4    LN5    VSS  rppd w=1u l=5.5u b=0
+xrln6   LN5    LN6    VSS  rppd w=1u l=5.5u b=0
+xrln7   LN6    LN7    VSS  rppd w=1u l=5.5u b=0
+xrln8   LN7    LN8    VSS  rppd w=1u l=5.5u b=0
+xrln9   LN8    OUTN   VSS  rppd w=1u l=5.5u b=0
 
-* Half-width units are 5.53u long, which makes them exactly twice the unit.
-xrr1  VDDA LR1  VSS  rppd w=0.5u l=5.53u b=0
-xrr2  LR1  LR2  VSS  rppd w=0.5u l=5.53u b=0
-xrr3  LR2  LR3  VSS  rppd w=0.5u l=5.53u b=0
-xrr4  LR3  LR4  VSS  rppd w=0.5u l=5.53u b=0
-xrr5  LR4  LR5  VSS  rppd w=0.5u l=5.53u b=0
-xrr6  LR5  LR6  VSS  rppd w=0.5u l=5.53u b=0
-xrr7  LR6  LR7  VSS  rppd w=0.5u l=5.53u b=0
-xrr8  LR7  LR8  VSS  rppd w=0.5u l=5.53u b=0
-xrr9  LR8  LR9  VSS  rppd w=0.5u l=5.53u b=0
-xrr10 LR9  LR10 VSS  rppd w=0.5u l=5.53u b=0
-xrr11 LR10 LR11 VSS  rppd w=0.5u l=5.53u b=0
-xrr12 LR11 LR12 VSS  rppd w=0.5u l=5.53u b=0
-xrr13 LR12 LR13 VSS  rppd w=0.5u l=5.53u b=0
-xrr14 LR13 LR14 VSS  rppd w=0.5u l=5.53u b=0
-xrr15 LR14 LR15 VSS  rppd w=0.5u l=5.53u b=0
-xrr16 LR15 LR16 VSS  rppd w=0.5u l=5.53u b=0
-xrr17 LR16 LR17 VSS  rppd w=0.5u l=5.53u b=0
-xrr18 LR17 LR18 VSS  rppd w=0.5u l=5.53u b=0
-xrr19 LR18 LR19 VSS  rppd w=0.5u l=5.53u b=0
-xrr20 LR19 LR20 VSS  rppd w=0.5u l=5.53u b=0
-xrr21 LR20 LR21 VSS  rppd w=0.5u l=5.53u b=0
-xrr22 LR21 LR22 VSS  rppd w=0.5u l=5.53u b=0
-xrr23 LR22 REP  VSS  rppd w=0.5u l=5.53u b=0
+* common-mode sense: eighteen units a side to CMS, which carries no DC
+xrcp1   OUTP   CP1    VSS  rppd w=1u l=5.5u b=0
+xrcp2   CP1    CP2    VSS  rppd w=1u l=5.5u b=0
+xrcp3   CP2    CP3    VSS  rppd w=1u l=5.5u b=0
+xrcp4   CP3    CP4    VSS  rppd w=1u l=5.5u b=0
+xrcp5   CP4    CP5    VSS  rppd w=1u l=5.5u b=0
+xrcp6   CP5    CP6    VSS  rppd w=1u l=5.5u b=0
+xrcp7   CP6    CP7    VSS  rppd w=1u l=5.5u b=0
+xrcp8   CP7    CP8    VSS  rppd w=1u l=5.5u b=0
+xrcp9   CP8    CP9    VSS  rppd w=1u l=5.5u b=0
+xrcp10  CP9    CP10   VSS  rppd w=1u l=5.5u b=0
+xrcp11  CP10   CP11   VSS  rppd w=1u l=5.5u b=0
+xrcp12  CP11   CP12   VSS  rppd w=1u l=5.5u b=0
+xrcp13  CP12   CP13   VSS  rppd w=1u l=5.5u b=0
+xrcp14  CP13   CP14   VSS  rppd w=1u l=5.5u b=0
+xrcp15  CP14   CP15   VSS  rppd w=1u l=5.5u b=0
+xrcp16  CP15   CP16   VSS  rppd w=1u l=5.5u b=0
+xrcp17  CP16   CP17   VSS  rppd w=1u l=5.5u b=0
+xrcp18  CP17   CMS    VSS  rppd w=1u l=5.5u b=0
+xrcn1   OUTN   CN1    VSS  rppd w=1u l=5.5u b=0
+xrcn2   CN1    CN2    VSS  rppd w=1u l=5.5u b=0
+xrcn3   CN2    CN3    VSS  rppd w=1u l=5.5u b=0
+xrcn4   CN3    CN4    VSS  rppd w=1u l=5.5u b=0
+xrcn5   CN4    CN5    VSS  rppd w=1u l=5.5u b=0
+xrcn6   CN5    CN6    VSS  rppd w=1u l=5.5u b=0
+xrcn7   CN6    CN7    VSS  rppd w=1u l=5.5u b=0
+xrcn8   CN7    CN8    VSS  rppd w=1u l=5.5u b=0
+xrcn9   CN8    CN9    VSS  rppd w=1u l=5.5u b=0
+xrcn10  CN9    CN10   VSS  rppd w=1u l=5.5u b=0
+xrcn11  CN10   CN11   VSS  rppd w=1u l=5.5u b=0
+xrcn12  CN11   CN12   VSS  rppd w=1u l=5.5u b=0
+xrcn13  CN12   CN13   VSS  rppd w=1u l=5.5u b=0
+xrcn14  CN13   CN14   VSS  rppd w=1u l=5.5u b=0
+xrcn15  CN14   CN15   VSS  rppd w=1u l=5.5u b=0
+xrcn16  CN15   CN16   VSS  rppd w=1u l=5.5u b=0
+xrcn17  CN16   CN17   VSS  rppd w=1u l=5.5u b=0
+xrcn18  CN17   CMS    VSS  rppd w=1u l=5.5u b=0
 
 .ends residue_amp_core
 
 * --------------------------------------------------------------------------
-* Error amplifier of the replica loop
+* Master of the gain lock
 * --------------------------------------------------------------------------
-* The inputs run at gm/ID 7 with a full tail current, which keeps the loop
-* slow for phase margin while the trim node still slews at about 3 V/us.
-.subckt residue_amp_ea REP VCM TRIM VBN VDDA VSS
-xm16  EAD  REP  EAS  VSS  sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm17  TRIM VCM  EAS  VSS  sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xm18  EAS  VBN  VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xm19  EAD  EAD  VDDA VDDA sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xm20  TRIM EAD  VDDA VDDA sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* A quarter of the main amplifier at the same current density, with unit
+* counts four times larger. It has no sense string, so its differential
+* load is 36 units against four times the main amplifier's 6 (RL || sense),
+* and its gain is exactly 1.5 times the main one's by unit counts. Its
+* output common mode follows the main one's, because RL drops the same.
+.subckt residue_amp_master INP INN OUTP OUTN VCAS VBP VTRIM VDDA VSS
+xm1    DN    INP   SP    VSS   sg13_lv_nmos w=6u l=0.3u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
+xm2    DP    INN   SN    VSS   sg13_lv_nmos w=6u l=0.3u ng=3 ad=1.74p as=1.74p pd=13.74u ps=13.74u
+xm3    OUTN  VCAS  DN    VSS   sg13_lv_nmos w=12u l=0.2u ng=6 ad=3.48p as=3.48p pd=27.48u ps=27.48u
+xm4    OUTP  VCAS  DP    VSS   sg13_lv_nmos w=12u l=0.2u ng=6 ad=3.48p as=3.48p pd=27.48u ps=27.48u
+* tails: three strings of two units a side, four times the main ones
+xrtpa1   SP     TPA1   VSS  rppd w=1u l=5.5u b=0
+xrtpa2   TPA1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrtpb1   SP     TPB1   VSS  rppd w=1u l=5.5u b=0
+xrtpb2   TPB1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrtpc1   SP     TPC1   VSS  rppd w=1u l=5.5u b=0
+xrtpc2   TPC1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrtna1   SN     TNA1   VSS  rppd w=1u l=5.5u b=0
+xrtna2   TNA1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrtnb1   SN     TNB1   VSS  rppd w=1u l=5.5u b=0
+xrtnb2   TNB1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrtnc1   SN     TNC1   VSS  rppd w=1u l=5.5u b=0
+xrtnc2   TNC1   VSS    VSS  rppd w=1u l=5.5u b=0
+xrs1   SP     SM1    VSS  rppd w=1u l=5.5u b=0
+xrs2   SM1    SM2    VSS  rppd w=1u l=5.5u b=0
+xrs3   SM2    SM3    VSS  rppd w=1u l=5.5u b=0
+xrs4   SM3    SN     VSS  rppd w=1u l=5.5u b=0
+* bleeders and trims a quarter of the main ones
+xm5    DN    VBP   VDDA  VDDA  sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xm6    DP    VBP   VDDA  VDDA  sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xm7    DN    VTRIM VDDA  VDDA  sg13_lv_pmos w=18u l=1u ng=3 ad=5.22p as=5.22p pd=37.74u ps=37.74u
+xm8    DP    VTRIM VDDA  VDDA  sg13_lv_pmos w=18u l=1u ng=3 ad=5.22p as=5.22p pd=37.74u ps=37.74u
+* RL four times the main amplifier's, so both drop the same voltage
+xrlp1   VDDA   LP1    VSS  rppd w=1u l=5.5u b=0
+xrlp2   LP1    LP2    VSS  rppd w=1u l=5.5u b=0
+xrlp3   LP2    LP3    VSS  rppd w=1u l=5.5u b=0
+xrlp4   LP3    LP4    VSS  rppd w=1u l=5.5u b=0
+xrlp5   LP4    LP5    VSS  rppd w=1u l=5.5u b=0
+xrlp6   LP5    LP6    VSS  rppd w=1u l=5.5u b=0
+xrlp7   LP6    LP7    VSS  rppd w=1u l=5.5u b=0
+xrlp8   LP7    LP8    VSS  rppd w=1u l=5.5u b=0
+xrlp9   LP8    LP9    VSS  rppd w=1u l=5.5u b=0
+xrlp10  LP9    LP10   VSS  rppd w=1u l=5.5u b=0
+xrlp11  LP10   LP11   VSS  rppd w=1u l=5.5u b=0
+xrlp12  LP11   LP12   VSS  rppd w=1u l=5.5u b=0
+xrlp13  LP12   LP13   VSS  rppd w=1u l=5.5u b=0
+xrlp14  LP13   LP14   VSS  rppd w=1u l=5.5u b=0
+xrlp15  LP14   LP15   VSS  rppd w=1u l=5.5u b=0
+xrlp16  LP15   LP16   VSS  rppd w=1u l=5.5u b=0
+xrlp17  LP16   LP17   VSS  rppd w=1u l=5.5u b=0
+xrlp18  LP17   LP18   VSS  rppd w=1u l=5.5u b=0
+xrlp19  LP18   LP19   VSS  rppd w=1u l=5.5u b=0
+xrlp20  LP19   LP20   VSS  rppd w=1u l=5.5u b=0
+xrlp21  LP20   LP21   VSS  rppd w=1u l=5.5u b=0
+xrlp22  LP21   LP22   VSS  rppd w=1u l=5.5u b=0
+xrlp23  LP22   LP23   VSS  rppd w=1u l=5.5u b=0
+xrlp24  LP23   LP24   VSS  rppd w=1u l=5.5u b=0
+xrlp25  LP24   LP25   VSS  rppd w=1u l=5.5u b=0
+xrlp26  LP25   LP26   VSS  rppd w=1u l=5.5u b=0
+xrlp27  LP26   LP27   VSS  rppd w=1u l=5.5u b=0
+xrlp28  LP27   LP28   VSS  rppd w=1u l=5.5u b=0
+xrlp29  LP28   LP29   VSS  rppd w=1u l=5.5u b=0
+xrlp30  LP29   LP30   VSS  rppd w=1u l=5.5u b=0
+xrlp31  LP30   LP31   VSS  rppd w=1u l=5.5u b=0
+xrlp32  LP31   LP32   VSS  rppd w=1u l=5.5u b=0
+xrlp33  LP32   LP33   VSS  rppd w=1u l=5.5u b=0
+xrlp34  LP33   LP34   VSS  rppd w=1u l=5.5u b=0
+xrlp35  LP34   LP35   VSS  rppd w=1u l=5.5u b=0
+xrlp36  LP35   OUTP   VSS  rppd w=1u l=5.5u b=0
+xrln1   VDDA   LN1    VSS  rppd w=1u l=5.5u b=0
+xrln2   LN1    LN2    VSS  rppd w=1u l=5.5u b=0
+xrln3   LN2    LN3    VSS  rppd w=1u l=5.5u b=0
+xrln4   LN3    LN4    VSS  rppd w=1u l=5.5u b=0
+xrln5   LN4    LN5    VSS  rppd w=1u l=5.5u b=0
+xrln6   LN5    LN6    VSS  rppd w=1u l=5.5u b=0
+xrln7   LN6    LN7    VSS  rppd w=1u l=5.5u b=0
+xrln8   LN7    LN8    VSS  rppd w=1u l=5.5u b=0
+xrln9   LN8    LN9    VSS  rppd w=1u l=5.5u b=0
+xrln10  LN9    LN10   VSS  rppd w=1u l=5.5u b=0
+xrln11  LN10   LN11   VSS  rppd w=1u l=5.5u b=0
+xrln12  LN11   LN12   VSS  rppd w=1u l=5.5u b=0
+xrln13  LN12   LN13   VSS  rppd w=1u l=5.5u b=0
+xrln14  LN13   LN14   VSS  rppd w=1u l=5.5u b=0
+xrln15  LN14   LN15   VSS  rppd w=1u l=5.5u b=0
+xrln16  LN15   LN16   VSS  rppd w=1u l=5.5u b=0
+xrln17  LN16   LN17   VSS  rppd w=1u l=5.5u b=0
+xrln18  LN17   LN18   VSS  rppd w=1u l=5.5u b=0
+xrln19  LN18   LN19   VSS  rppd w=1u l=5.5u b=0
+xrln20  LN19   LN20   VSS  rppd w=1u l=5.5u b=0
+xrln21  LN20   LN21   VSS  rppd w=1u l=5.5u b=0
+xrln22  LN21   LN22   VSS  rppd w=1u l=5.5u b=0
+xrln23  LN22   LN23   VSS  rppd w=1u l=5.5u b=0
+xrln24  LN23   LN24   VSS  rppd w=1u l=5.5u b=0
+xrln25  LN24   LN25   VSS  rppd w=1u l=5.5u b=0
+xrln26  LN25   LN26   VSS  rppd w=1u l=5.5u b=0
+xrln27  LN26   LN27   VSS  rppd w=1u l=5.5u b=0
+xrln28  LN27   LN28   VSS  rppd w=1u l=5.5u b=0
+xrln29  LN28   LN29   VSS  rppd w=1u l=5.5u b=0
+xrln30  LN29   LN30   VSS  rppd w=1u l=5.5u b=0
+xrln31  LN30   LN31   VSS  rppd w=1u l=5.5u b=0
+xrln32  LN31   LN32   VSS  rppd w=1u l=5.5u b=0
+xrln33  LN32   LN33   VSS  rppd w=1u l=5.5u b=0
+xrln34  LN33   LN34   VSS  rppd w=1u l=5.5u b=0
+xrln35  LN34   LN35   VSS  rppd w=1u l=5.5u b=0
+xrln36  LN35   OUTN   VSS  rppd w=1u l=5.5u b=0
+.ends residue_amp_master
 
-* dominant pole of the replica loop, its zero near the replica output pole
-xrz1  TRIM Z1   VSS  rppd w=1u l=5.5u b=0
-xrz2  Z1   CZ   VSS  rppd w=1u l=5.5u b=0
-xcc   CZ   VDDA cap_cmim w=36u l=36u
+* --------------------------------------------------------------------------
+* Error amplifiers
+* --------------------------------------------------------------------------
+* gain lock: (MOP - MON) against (LTP - LTN). Each pair compares a master
+* output with the tap beside it, so at balance both see only the few mV
+* between the master's output common mode and the ladder's, and their gm
+* mismatch hardly counts.
+.subckt residue_amp_lockea MOP MON LTP LTN VLK VBN VDDA VSS
+* first stage: each pair degenerated by 70 kOhm, about 0.3 V of linear
+* range, so the comparison stays valid while the master's output common
+* mode is far from the ladder's, as during start-up
+xm1    EA    LTP   S1    VSS   sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm2    Y     MOP   S2    VSS   sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xr1   S1    S2    VSS  rppd w=0.5u l=135u b=0
+xm3    EA    MON   S3    VSS   sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm4    Y     LTN   S4    VSS   sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xr2   S3    S4    VSS  rppd w=0.5u l=135u b=0
+xm5    S1    VBN   VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm6    S2    VBN   VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm7    S3    VBN   VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm8    S4    VBN   VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm9    EA    EA    VDDA  VDDA  sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm10   Y     EA    VDDA  VDDA  sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* second stage, for DC gain and an output from rail to rail
+xm11   VLK   Y     VDDA  VDDA  sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm12   VLK   VBN   VSS   VSS   sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* Miller capacitor, the lock's dominant pole far below the clock
+xc    Y     VLK   cap_cmim w=14u l=14u
+.ends residue_amp_lockea
 
-.ends residue_amp_ea
+* output common mode: CMS against VOCM
+.subckt residue_amp_cmea CMS VOCM VTRIM VBN VDDA VSS
+xm1    EA    CMS   T     VSS   sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm2    VTRIM VOCM  T     VSS   sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm3    T     VBN   VSS   VSS   sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xm4    EA    EA    VDDA  VDDA  sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm5    VTRIM EA    VDDA  VDDA  sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* dominant pole, well below the output pole of RL with the fine flash
+xc    VTRIM VDDA  cap_cmim w=50u l=50u
+.ends residue_amp_cmea
 
 * --------------------------------------------------------------------------
 * Amplifier
 * --------------------------------------------------------------------------
-* PD needs no device here. ra_bias pulls VBN to VSS and VBP to VDDA in
-* power-down, which turns off every tail, bleeder and the error amplifier,
-* and with the tails off no DC path is left through the loads or trims.
-.subckt residue_amp INP INN OUTP OUTN VCM VBN VBP PD VDDA VSS
-xcore INP INN OUTP OUTN VBN VBP REP TRIM VDDA VSS residue_amp_core
-xea   REP VCM TRIM VBN VDDA VSS residue_amp_ea
+* In power-down ra_bias turns off every current of the core and holds VCAS
+* low, so no pair conducts; the master's input strings are opened here.
+.subckt residue_amp INP INN OUTP OUTN VREFP VREFN VCMI VOCM LTP LTN VBN VBP VCAS VLK PD VDDA VSS
+xmain INP INN OUTP OUTN CMS VCAS VBP VTRIM VDDA VSS residue_amp_core
+xmaster MIP MIN MOP MON VCAS VBP VTRIM VDDA VSS residue_amp_master
+xlock MOP MON LTP LTN VLK VBN VDDA VSS residue_amp_lockea
+xcm   CMS VOCM VTRIM VBN VDDA VSS residue_amp_cmea
+
+* master input, VCMI + (VREFP - VCMI) / 30.5 and VCMI + (VREFN - VCMI) / 30.5
+* 29.5 units from each reference and one from VCMI put the master's input
+* common mode at VCMI + (VCM - VCMI) / 30.5, where ra_bias holds the top
+* plates, and its differential input at 16.4 mV. Against the lock's target
+* of sixteen fine segments this sets the main amplifier's DC gain near
+* 10.65, which with alpha of 0.728 to 0.765 (stage_gain, four corners)
+* centres the stage gain on 8. The power-down switches sit at the reference
+* ends, 0.2% of the string.
+xms1   KP    PD    VREFP VDDA  sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=42.32u ps=42.32u
+xdqh1   KP     KPH    VSS  rppd w=1u l=20u b=0
+xdqh2   KP     KPH    VSS  rppd w=1u l=20u b=0
+xdq1   KPH    DQ1    VSS  rppd w=1u l=20u b=0
+xdq2   DQ1    DQ2    VSS  rppd w=1u l=20u b=0
+xdq3   DQ2    DQ3    VSS  rppd w=1u l=20u b=0
+xdq4   DQ3    DQ4    VSS  rppd w=1u l=20u b=0
+xdq5   DQ4    DQ5    VSS  rppd w=1u l=20u b=0
+xdq6   DQ5    DQ6    VSS  rppd w=1u l=20u b=0
+xdq7   DQ6    DQ7    VSS  rppd w=1u l=20u b=0
+xdq8   DQ7    DQ8    VSS  rppd w=1u l=20u b=0
+xdq9   DQ8    DQ9    VSS  rppd w=1u l=20u b=0
+xdq10  DQ9    DQ10   VSS  rppd w=1u l=20u b=0
+xdq11  DQ10   DQ11   VSS  rppd w=1u l=20u b=0
+xdq12  DQ11   DQ12   VSS  rppd w=1u l=20u b=0
+xdq13  DQ12   DQ13   VSS  rppd w=1u l=20u b=0
+xdq14  DQ13   DQ14   VSS  rppd w=1u l=20u b=0
+xdq15  DQ14   DQ15   VSS  rppd w=1u l=20u b=0
+xdq16  DQ15   DQ16   VSS  rppd w=1u l=20u b=0
+xdq17  DQ16   DQ17   VSS  rppd w=1u l=20u b=0
+xdq18  DQ17   DQ18   VSS  rppd w=1u l=20u b=0
+xdq19  DQ18   DQ19   VSS  rppd w=1u l=20u b=0
+xdq20  DQ19   DQ20   VSS  rppd w=1u l=20u b=0
+xdq21  DQ20   DQ21   VSS  rppd w=1u l=20u b=0
+xdq22  DQ21   DQ22   VSS  rppd w=1u l=20u b=0
+xdq23  DQ22   DQ23   VSS  rppd w=1u l=20u b=0
+xdq24  DQ23   DQ24   VSS  rppd w=1u l=20u b=0
+xdq25  DQ24   DQ25   VSS  rppd w=1u l=20u b=0
+xdq26  DQ25   DQ26   VSS  rppd w=1u l=20u b=0
+xdq27  DQ26   DQ27   VSS  rppd w=1u l=20u b=0
+xdq28  DQ27   DQ28   VSS  rppd w=1u l=20u b=0
+xdq29  DQ28   MIP    VSS  rppd w=1u l=20u b=0
+xdp1   MIP    VCMI   VSS  rppd w=1u l=20u b=0
+xms2   KN    PDB   VREFN VSS   sg13_lv_nmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=42.32u ps=42.32u
+xdmh1   KN     KNH    VSS  rppd w=1u l=20u b=0
+xdmh2   KN     KNH    VSS  rppd w=1u l=20u b=0
+xdm1   KNH    DM1    VSS  rppd w=1u l=20u b=0
+xdm2   DM1    DM2    VSS  rppd w=1u l=20u b=0
+xdm3   DM2    DM3    VSS  rppd w=1u l=20u b=0
+xdm4   DM3    DM4    VSS  rppd w=1u l=20u b=0
+xdm5   DM4    DM5    VSS  rppd w=1u l=20u b=0
+xdm6   DM5    DM6    VSS  rppd w=1u l=20u b=0
+xdm7   DM6    DM7    VSS  rppd w=1u l=20u b=0
+xdm8   DM7    DM8    VSS  rppd w=1u l=20u b=0
+xdm9   DM8    DM9    VSS  rppd w=1u l=20u b=0
+xdm10  DM9    DM10   VSS  rppd w=1u l=20u b=0
+xdm11  DM10   DM11   VSS  rppd w=1u l=20u b=0
+xdm12  DM11   DM12   VSS  rppd w=1u l=20u b=0
+xdm13  DM12   DM13   VSS  rppd w=1u l=20u b=0
+xdm14  DM13   DM14   VSS  rppd w=1u l=20u b=0
+xdm15  DM14   DM15   VSS  rppd w=1u l=20u b=0
+xdm16  DM15   DM16   VSS  rppd w=1u l=20u b=0
+xdm17  DM16   DM17   VSS  rppd w=1u l=20u b=0
+xdm18  DM17   DM18   VSS  rppd w=1u l=20u b=0
+xdm19  DM18   DM19   VSS  rppd w=1u l=20u b=0
+xdm20  DM19   DM20   VSS  rppd w=1u l=20u b=0
+xdm21  DM20   DM21   VSS  rppd w=1u l=20u b=0
+xdm22  DM21   DM22   VSS  rppd w=1u l=20u b=0
+xdm23  DM22   DM23   VSS  rppd w=1u l=20u b=0
+xdm24  DM23   DM24   VSS  rppd w=1u l=20u b=0
+xdm25  DM24   DM25   VSS  rppd w=1u l=20u b=0
+xdm26  DM25   DM26   VSS  rppd w=1u l=20u b=0
+xdm27  DM26   DM27   VSS  rppd w=1u l=20u b=0
+xdm28  DM27   DM28   VSS  rppd w=1u l=20u b=0
+xdm29  DM28   MIN    VSS  rppd w=1u l=20u b=0
+xdn1   MIN    VCMI   VSS  rppd w=1u l=20u b=0
+
+* power-down
+xmi1   PDB   PD    VDDA  VDDA  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmi2   PDB   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmp1   VTRIM PDB   VDDA  VDDA  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends residue_amp

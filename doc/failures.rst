@@ -229,3 +229,56 @@ Three of the 40 mismatch samples of fine_offset stop with 'timestep too
 small' at a clock edge inside the bench's std-cell buffer. More capacitance
 at the buffer input (20 fF, then 100 fF) moved the failure but did not
 remove it (open). The 37 samples that run give 4.99 mV sigma with 100 fF.
+
+25. Rebuilt amplifier, first study: fixed VCMI with one tail at the centre
+==========================================================================
+
+A cascoded pair whose 2 Rs is split at the centre, with one NMOS tail there,
+keeps every transistor out of the differential degeneration and lets the
+gain lock act on one gate. Its input common mode must then be a fixed ladder
+tap, so that the gain lock's master sees the same one. A 128 um by 0.3 um
+pair at 250 uA a side, VCMI 0.509 V, cascode gate 0.76 V, 600 um by 2 um
+bleeders and an ideal common-mode loop gave HD3 from the DC fit of -54.8,
+-46.0, -49.9 and -55.9 dBc at tt_1v20_27, ss_1v08_85, ss_1v08_0 and
+ff_1v32_0, and -41.0 at ff with 85 C and 1.08 V (scratch decks with the
+kit's corner models, 0.45 pF of load per side, no fine flash). The tail
+node fell to -24 mV at ss_1v08_0, because the pair's VGS moves by 165 mV
+over the corners and a fixed VCMI cannot follow it, and the cascode kept
+78 mV of VDS at the fast, hot, low-supply crossing. The same pair loaded
+each top plate with about 210 fF, which would bring alpha to about 0.55.
+The centre tail was dropped in favour of rppd tails with VCMI from a
+replica, as the architecture has it.
+
+26. Rebuilt amplifier, second study: bleeders set HD3 and a third of tau
+========================================================================
+
+With rppd tails (2.8 um by 2 um units each side, 2 Rs of two such units),
+an ideal VCMI loop holding the sources at 0.1 V, a 64 um by 0.3 um pair and
+cascode at 250 uA a side, the cascode gate at VCMI + 0.2 V and 600 um by
+2 um bleeders on the outputs under an ideal common-mode loop, HD3 from the
+DC fit was -44.7 dBc at ss_1v08_85 with the output common mode at 0.60 V
+and -44.9 at 0.65 V, and tau 3.2 to 3.9 ns with 0.45 pF of load. The same
+circuit with ideal current sources in place of the bleeders gave -50.0 at
+ss_1v08_85 and tau 2.0 to 2.5 ns, so the bleeders' output conductance near
+the top of the swing set HD3, and their drain capacitance a third of tau.
+Wider or longer bleeders (800 um by 2 um, 600 um by 4 um) changed HD3 by
+less than 2 dB.
+
+The bleeders were moved to the cascode sources, where they take the same
+share of the pair current off RL but sit at a node of about 1/gm of the
+cascode, with 0.75 V of VSD. With 120 um by 1 um bleeders there, the output
+common mode at 0.65 V and the cascode gate at VCMI + 0.25 V, HD3 from the
+DC fit was -54.8, -51.2, -55.0 and -55.9 dBc at tt_1v20_27, ss_1v08_85,
+ss_1v08_0 and ff_1v32_0 and -50.0 at ff with 85 C and 1.08 V, the gain
+error at 1.0 Vppd at most 2.0%, and tau 2.0 to 2.5 ns (same scratch decks).
+With the output common mode at 0.60 V HD3 was -47.9 dBc at ss_1v08_85,
+because the cascode kept only 122 mV, so the output common mode rises to
+0.65 V and the fine ladder and comparators must follow it.
+
+The input capacitance of this pair is the open point. A differential drive
+of the 64 um pair drew 137 fF per side, and of a 40 um pair 92 fF (HD3
+-49.0 dBc at ss_1v08_85), mostly Cgs, since cross-coupled neutralising
+devices changed it by less than 3%. Against 256 fF of DAC per side alpha is
+then 0.62 to 0.69, which asks for a DC gain of 11.6 to 13 and a slower
+output. A shorter pair (L = 0.2 um) or larger DAC units is the next step.
+None of this is in cells/ yet, so the converter still runs on the first cut.

@@ -107,7 +107,7 @@ def top():
     lines.append("")
 
     lines += ["* sampling network and DAC"]
-    lines.append(f"xdac INP INN VREFP VREFN VCMI TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B {coarse_bits} "
+    lines.append(f"xdac INP INN VREFP VREFN VCMIT TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B {coarse_bits} "
                  "VDDA VSS sampler_dac")
     lines.append("")
 
@@ -122,9 +122,11 @@ def top():
                      "VDDA VSS coarse_comparator")
     lines.append("")
 
-    lines += ["* residue amplifier, inputs crossed because the top plates carry minus the residue"]
-    lines.append("xamp TOPN TOPP OUTP OUTN VCM VBN VBP PDA VDDA VSS residue_amp")
-    lines.append("xbias PDA VBN VBP VCMI VDDA VSS ra_bias")
+    lines += ["* residue amplifier, inputs crossed because the top plates carry minus the residue;",
+              "* its gain lock compares the master with fine taps 24 and 8, and its output",
+              "* common mode follows the fine ladder's centre tap"]
+    lines.append("xamp TOPN TOPP OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PDA VDDA VSS residue_amp")
+    lines.append("xbias PDA VCM VLK VBN VBP VCMI VCMIT VCAS VDDA VSS ra_bias")
     lines.append("")
 
     lines += ["* fine flash, comparator m against taps m and 32-m"]

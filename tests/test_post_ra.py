@@ -157,28 +157,31 @@ def test_margins_at_decisions(tmp_path):
     assert margins["margin_pair_mv"] == pytest.approx(1000 * (0.25 - vdsat["pair"]), abs=0.2)
     assert margins["margin_casc_mv"] == pytest.approx(1000 * (0.23 - vdsat["casc"]), abs=0.2)
     assert margins["margin_bleed_mv"] == pytest.approx(1000 * (0.27 - vdsat["bleed"]), abs=0.2)
-    assert margins["margin_mv"] == pytest.approx(margins["margin_casc_mv"], abs=0.05)
+    worst = min(margins[f"margin_{device}_mv"] for device in ("pair", "casc", "bleed"))
+    assert margins["margin_mv"] == pytest.approx(worst, abs=0.05)
 
 
-@pytest.mark.parametrize("values", [
-    [0.21, 0.26, 0.27, 0.28, 0.29, 0.30],
-    [0.30, 0.29, 0.28, 0.27, 0.26, 0.21],
+@pytest.mark.parametrize("spare", [
+    [0.01, 0.06, 0.07, 0.08, 0.09, 0.10],
+    [0.10, 0.09, 0.08, 0.07, 0.06, 0.01],
 ])
-def test_margin_worst_first_and_last(tmp_path, values):
-    levels = dict(zip(LEVELS, values))
-    worst = min(levels, key=levels.get)
+def test_margin_worst_first_and_last(tmp_path, spare):
+    # each column sits its own margin above the VDSAT of its class
+    levels = {name: ra_hd3.VDSAT[ra_hd3.SATURATION[name]] + margin
+              for name, margin in zip(LEVELS, spare)}
+    worst = min(zip(LEVELS, spare), key=lambda pair: pair[1])[0]
     device = ra_hd3.SATURATION[worst]
     margins = margins_of(tmp_path, levels)
-    assert margins["margin_mv"] == pytest.approx(1000 * (0.21 - ra_hd3.VDSAT[device]), abs=0.2)
+    assert margins["margin_mv"] == pytest.approx(10.0, abs=0.2)
     assert margins[f"margin_{device}_mv"] == pytest.approx(margins["margin_mv"], abs=0.05)
     for other in {"pair", "casc", "bleed"} - {device}:
         assert margins[f"margin_{other}_mv"] > margins["margin_mv"] + 30.0
 
 
 def test_margin_below_vdsat_reads_negative(tmp_path):
-    levels = dict(LEVELS, vds_casc_n=0.17)
+    levels = dict(LEVELS, vds_casc_n=ra_hd3.VDSAT["casc"] - 0.03)
     margins = margins_of(tmp_path, levels)
-    assert margins["margin_mv"] == pytest.approx(1000 * (0.17 - ra_hd3.VDSAT["casc"]), abs=0.2)
+    assert margins["margin_mv"] == pytest.approx(-30.0, abs=0.2)
     assert margins["margin_mv"] < 0.0
 
 

@@ -20,9 +20,9 @@ SWING_MAX = 0.42
 # The device VDSAT is not readable in a sign-off run, because devices are
 # renumbered. Each class takes the model's largest vdss over the four corners.
 VDSAT = {
-    "pair":  0.195,    # V
-    "casc":  0.195,
-    "bleed": 0.195,
+    "pair":  0.197,    # V
+    "casc":  0.134,
+    "bleed": 0.285,
 }
 
 # saturation columns of the record and their device class
