@@ -59,10 +59,10 @@ XS4   DQ    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd
 * schematic), and 0.77 um errs by one at three corners and by two at
 * ff_1v32_0 only. Their channel depends on the gate voltage as the input
 * device's does, which cancels the part of the kick that follows the signal.
-XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
-XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
-XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
-XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.79u l=0.7u ad=0.2291p as=0.2291p pd=2.16u ps=2.16u
+XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
+XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
+XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
+XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
 
 * ------------------------------------------------------------------------
 * NOR set-reset latch
