@@ -61,6 +61,9 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 + FT16 FT15 FT14 FT13 FT12 FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 VDDA 0 fine_ladder
 .include $ROOT/benches/fine_flash.inc
 
+* starting guesses for the bias loops; the operating point at ss_1v08_0 failed without them
+.nodeset v(vlk)=0.7 v(vcmi)=0.5 v(vcas)=0.68 v(xamp.vtrim)=0.6
+
 .control
 set wr_singlescale
 set wr_vecnames

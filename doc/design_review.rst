@@ -170,9 +170,8 @@ results.
 The first transistor-level cut was reviewed by reading every netlist and
 bench and by operating points of the residue amplifier at the four corners.
 The amplifier's findings are below, with the runs that cover them. The
-circuits studied for the fixes ran in decks outside the project and are
-described in the failure notes 25 and 26. Finding 25 of this table came out
-of that study.
+figures come from the benches named, on the schematic, and from the failure
+notes 25 to 36. Findings 24 and 25 came out of the rebuild.
 
 .. list-table:: Findings on the residue amplifier of the first cut
    :header-rows: 1
@@ -185,95 +184,97 @@ of that study.
      - Covered by
      - Exists
    * - 16
-     - The pair's gds (93 uS at tt) is three times RL's conductance, and the
-       tails run in triode beside the degeneration. The DC gain moves from
-       10.06 to 11.26 over the corners, the stage gain from 7.54 to 8.38,
-       and HD3 reaches -41.3 dBc at ss_1v08_85.
+     - The pair's gds (93 uS at tt) was three times RL's conductance, and
+       the tails ran in triode beside the degeneration. The DC gain moved
+       from 10.06 to 11.26 over the corners, the stage gain from 7.54 to
+       8.38, and HD3 reached -41.3 dBc at ss_1v08_85.
      - misses convert, transfer_error and ra_hd3
-     - rppd tails, a cascoded pair, bleeders at the cascode sources and a
-       master-slave gain lock. Studied with ideal bias loops (failure
-       notes 25 and 26), not yet in the cells.
-     - ra_gain and stage_gain at every corner; make crossings
-     - benches yes, fix no
+     - rppd tails, a cascoded pair with the bleeders at the cascode sources,
+       and a master-slave gain lock. The DC gain is 10.66 to 10.77 clocked
+       and the stage gain 7.84 to 8.16 at the four corners.
+     - ra_gain (out_transistor_pct, gain) and stage_gain at every corner;
+       make crossings
+     - yes
    * - 17
      - Incomplete settling took 6% of the gain at ss_1v08_0 (DC 11.13,
        clocked 10.45), because RL went to 34.5 kOhm.
      - moves the stage gain with R and C
-     - tau at most 3.5 ns at ss with wcs rppd. stage_gain prints the
-       settling loss and tau estimated from the clocked record.
-     - stage_gain (settling_loss_pct, tau_ns) beside ra_gain at every corner
+     - RL of 8.9 kOhm in parallel with the sense string, tau near 3.5 ns
+       from ra_gain's AC run; settling loss 0.2 to 0.5% from stage_gain.
+     - stage_gain (settling_loss_pct, tau_ns) beside ra_gain (tau_ns)
      - yes
    * - 18
      - ra_hd3 never checked that the output is 0.8 Vppd, so a half swing
        read 6 dB better.
      - the row passes on a wrong swing
      - ra_hd3 prints the swing of each output at the decisions and fails
-       outside 0.38 to 0.42 V.
+       outside 0.38 to 0.42 V, and prints the smallest saturation margin
+       of pair, cascode and bleeder.
      - ra_hd3; tests of the measurement at half swing
      - yes
    * - 19
      - Fast devices at 85 C and 1.08 V gave a gain 9.5% low at 1.0 Vppd and
        HD3 of -38 dBc.
      - misses ra_hd3 outside the lock's corners
-     - The fixes of finding 16, with the output common-mode window checked
-       at this crossing.
+     - The fixes of finding 16. The gain lock holds the gain there too.
      - make crossings, recorded in the README
-     - runs yes, fix no
+     - yes
    * - 20
      - With rppd tails and cascodes the output common-mode window at
-       ss_1v08_85 is about 0.60 to 0.73 V. At 0.60 V the cascode keeps
-       122 mV and HD3 from the DC fit is -47.9 dBc; at 0.65 V it is -51.2.
+       ss_1v08_85 is about 0.60 to 0.73 V at 0.8 Vppd, and the PMOS fine
+       comparators stop deciding at ss_1v08_0 when their inputs sit at
+       0.65 V.
      - misses ra_hd3
-     - The output common mode sits at 0.65 V and the fine ladder is fed from
-       its own references 50 mV above VREFP and VREFN, with fine comparators
-       that work there.
+     - Open. The output common mode stays at 0.60 V on the fine ladder's
+       centre tap, so the cascode lacks headroom at ss_1v08_85 (ra_hd3
+       -46.7 dBc there). A fine comparator that works at 0.65 V with its
+       offset within 6 mV was not found (failure note 27).
      - ra_hd3 saturation margins and flash_count at every corner
-     - no
+     - bench yes, fix no
    * - 21
-     - With rppd tails the pair is pseudo-differential, with a common-mode
-       gain of 4 to 7, so 1.3 mV of VGS mismatch between the VCMI replica and
-       a pair device gives about 9.5 mV of output common mode. The first
-       cut's half-scale replica loop left 17.8 mV sigma over 20 samples.
+     - With rppd tails the pair is pseudo-differential, so 1.3 mV of VGS
+       mismatch between the VCMI replica and a pair device gives about
+       9.5 mV of output common mode. The first cut's half-scale replica
+       loop left 17.8 mV sigma over 20 samples.
      - misses convert and transfer_error on part of the population
-     - A common-mode loop that senses the real outputs through two equal
-       rppd resistors and trims the bleeders, within 1.5 mV.
-     - ra_gain cm_error_mv over 20 samples at tt_1v20_27 and ss_1v08_85;
+     - A common-mode loop that senses the real outputs through two strings
+       of 18 rppd units and trims the cascode-source currents; 43 to 46 dB
+       of loop gain and 65 to 68 degrees of margin (cm_loop). The 20-sample
+       mismatch run of the output common mode was not made.
+     - cm_loop at every corner; ra_gain cm_error_mv with mismatch samples;
        make overload
-     - no
+     - loop yes, mismatch run no
    * - 22
      - The beta-multiplier's gm R drifts by -7% and +5% over the corners,
        which alone moves the gain by up to 2.8%, and alpha spreads 1.3%.
      - misses convert and sndr_model
-     - The master-slave gain lock is part of the design.
-     - stage_gain at every corner and crossing
-     - no
+     - The master-slave gain lock sets the pair current until a quarter-size
+       master shows a ladder ratio. alpha still spreads from 0.729 to 0.766,
+       which the lock cannot see, and takes most of the stage gain's window.
+     - gain_lock (lock_margin) and stage_gain at every corner
+     - yes
    * - 23
      - At 153 uA a side tau is 5.7 ns at ss with wcs rppd and settling costs
        2.5%.
      - misses the settling budget
-     - The pair is sized from tau at about 250 uA a side, with the master
-       and replicas at a fraction of it. The studied circuit reached tau of
-       2.0 to 2.5 ns with 0.45 pF of load per side.
-     - stage_gain tau_ns; active_power
-     - no
+     - The pair runs near 250 uA a side, the master at a quarter of it.
+     - stage_gain settling_loss_pct; active_power
+     - yes
    * - 24
      - A 64 um by 0.3 um pair loads each top plate with 137 fF, a 40 um one
        with 92 fF, mostly Cgs, so alpha falls to 0.62 to 0.69 against
        256 fF of DAC per side.
      - misses stage_gain, or tau if RL is raised
-     - A shorter pair or larger DAC units, chosen with the sampler's
-       tracking budget.
+     - A 24 um by 0.3 um pair, alpha 0.729 to 0.766.
      - stage_gain alpha at every corner
-     - no
+     - yes
    * - 25
-     - A master at 1/8 scale of a 64 um pair has devices of 2.4 um2, about
-       3.6 mV sigma of input offset for the pair (NMOS 3.9 mV um). Against
-       a master input of 31.25 mV (two fine segments) that is 11% of gain
-       sigma, and 4% even at full scale, far over the 0.7% line of the
-       gain budget.
+     - A quarter-size master of a 24 um pair has devices of 1.8 um2, about
+       4 mV sigma of input offset for the pair (NMOS 3.9 mV um), against a
+       master input of 16.4 mV. That is about 25% of gain sigma, far over
+       the 0.7% line of the gain budget.
      - breaks the stage gain on part of the population
-     - Open. The master needs an input of 0.1 V or more with a matching
-       cut in its load, more area, or a clocked measurement that cancels
-       its offset. Settled with the gain lock's design.
+     - Open. The master needs a larger input with a matching cut in its
+       load, more area, or a clocked measurement that cancels its offset.
      - ra_gain and stage_gain with mismatch samples
      - no

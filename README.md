@@ -46,8 +46,8 @@ SystemVerilog in rtl/.
 | sampler_dac | cells/sampler_dac.spice | 2 x 16 units of 16 fF, transmission gates, unit drivers |
 | coarse_ladder | cells/coarse_ladder.spice | 32-segment rppd string, decoupled taps, power-down switches |
 | coarse_comparator | cells/coarse_comparator.spice | 4-input StrongARM, kickback compensation, SR latch |
-| residue_amp | cells/residue_amp.spice | degenerated pair, rppd loads, bleeders, Cgd neutralisation, replica loop |
-| ra_bias | cells/ra_bias.spice | constant-gm core in rppd, start-up, VCMI replica |
+| residue_amp | cells/residue_amp.spice | cascoded degenerated pair, rppd loads and tails, bleeders, gain lock, output common-mode loop |
+| ra_bias | cells/ra_bias.spice | constant-gm core in rppd, start-up, VCMI, cascode and bleeder references |
 | fine_ladder | cells/fine_ladder.spice | 32-segment rppd string, decoupled taps, power-down switches |
 | fine_comparator | cells/fine_comparator.spice | 4-input StrongARM, kickback compensation, SR latch |
 | meadow_ctrl | rtl/meadow_ctrl.sv | capture, D = 16 C + F, wake counter, DV, pd_analog |
@@ -56,36 +56,84 @@ SystemVerilog in rtl/.
 
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
-figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone (35 min on eight cores, SIGNOFF OPEN). No
-block is drawn yet, and the error-and-noise model is not built yet.
+figure comes from the schematic, in one `signoff run signoff/meadow.toml`
+of the committed circuits before the clean-clone CI run (34 min on eight
+cores, SIGNOFF FAIL only because the pending list was not yet updated, and
+stage_gain and flash_count without a value at ss_1v08_0, where the
+operating point failed before the bench's node guesses). The stage_gain and
+flash_count figures come from `signoff sim signoff/meadow.toml stage_gain`
+at each corner after that fix. No block is drawn yet, and the
+error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
-| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.12 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 37.26 dB | ss_1v08_0 | 44.55 ss_1v08_85, 44.78 ff_1v32_0 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.328 LSB | ff_1v32_0 | 0.791 tt, 0.909 ss_1v08_85, 1.105 ss_1v08_0 | no |
-| wake_up, release to DV and settled codes | at most 1000 ns | no value | ss_1v08_0, operating point fails | 818.1 ns at tt, ss_1v08_85 and ff_1v32_0 | no |
-| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | no value | ss_1v08_0, operating point fails | 1 at ss_1v08_85, 0 at tt and ff_1v32_0 | no |
-| active_power | at most 1.6 mW | 0.820 mW | tt_1v20_27 | | yes |
-| standby_current | at most 2000 nA | 1577 nA | ff_1v32_0, 85 C | | yes |
-| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -41.32 dBc | ss_1v08_85 | -47.06 tt, -44.48 ss_1v08_0, -49.43 ff_1v32_0 | no |
-| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 3 samples stop in the clock buffer | 4.99 mV over the 37 that run | no |
-| bias_start | at most 1000 ns | 748.5 ns | ss_1v08_0 | 532.5 tt, 670.5 ss_1v08_85, 414.5 ff_1v32_0 | yes |
-| cm_loop_margin | at least 60 deg | 90.75 deg | ff_1v32_0 | 92.3 tt, 92.4 ss_1v08_85, 94.0 ss_1v08_0 | yes |
-| stage_gain, alpha A (project row) | 7.76 to 8.24 | 7.536 | ss_1v08_85 | 7.981 tt, 8.382 ss_1v08_0, 8.041 ff_1v32_0 | no |
-| flash_count (project row) | at most 1 | 1 | tt_1v20_27 | 1 ss_1v08_85, 0 ss_1v08_0, 1 ff_1v32_0 | yes |
-| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -6.33 % | ss_1v08_85 | -2.65 tt, -3.72 ss_1v08_0, -1.90 ff_1v32_0 | no |
+| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.26 dB | tt_1v20_27 | | yes |
+| convert, the same at every corner | at least 46 dB | 36.63 dB | ss_1v08_0 | 42.49 ff_1v32_0, 44.66 ss_1v08_85 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.229 LSB | ff_1v32_0 | 1.02 tt, 1.202 ss_1v08_85, 1.205 ss_1v08_0 | no |
+| wake_up, release to DV and settled codes | at most 1000 ns | no value | ss_1v08_85 and ss_1v08_0, runs stop | | no |
+| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | no value | ss_1v08_85 and ss_1v08_0, runs stop | | no |
+| active_power | at most 1.6 mW | 0.745 mW | tt_1v20_27 | | yes |
+| standby_current | at most 2000 nA | 1432 nA | ff_1v32_0, 85 C | | yes |
+| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -47.06 dBc | ss_1v08_85 | -53.79 tt, -48.89 ss_1v08_0, -56.58 ff_1v32_0 | no |
+| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 1 sample stops in the clock buffer | | no |
+| bias_start | at most 1000 ns | 1838.5 ns | ss_1v08_85 | 1169.5 tt, 1582.5 ss_1v08_0, 892.7 ff_1v32_0 | no |
+| cm_loop_margin, output common-mode loop | at least 60 deg | 62.07 deg | ss_1v08_0 | 63.1 tt, 63.7 ss_1v08_85, 68.5 ff_1v32_0 | yes |
+| lock_margin, gain lock (project row) | at least 60 deg | 73.86 deg | ss_1v08_0 | 76.4 tt, 101.6 ss_1v08_85, 92.2 ff_1v32_0 | yes |
+| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 2020.5 ns | ss_1v08_85 | 1249.5 tt, 1649.5 ss_1v08_0, 1025.7 ff_1v32_0 | no |
+| stage_gain, alpha A (project row) | 7.76 to 8.24 | 7.842 | ff_1v32_0 | 7.970 tt, 7.939 ss_1v08_85, 8.118 ss_1v08_0 | yes |
+| flash_count (project row) | at most 1 | 1 | every corner | | yes |
+| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -3.071 % | ss_1v08_85 | -1.527 tt, -2.621 ss_1v08_0, -1.081 ff_1v32_0 | no |
 | sndr_model | at least 46 dB | not built | | | no |
 | model_agreement | at most 0.3 LSB | not built | | | no |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.061 ns, 0.141 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
 
-The residue amplifier's small-signal gain from its DC sweep (ra_gain) is
-10.86 at tt_1v20_27, 10.06 at ss_1v08_85, 11.13 at ss_1v08_0 and 11.26 at
-ff_1v32_0. Its spread is wider than the rppd ratio alone allows, because
-the output resistance of pair and bleeders lies in parallel with RL.
+### 2.1 Residue amplifier
+
+The amplifier is a 24 um by 0.3 um NMOS pair with NMOS cascodes, rppd tails
+and degeneration, rppd loads, and PMOS bleeders that feed the cascode
+sources. A quarter-size master, driven from the references by a 29.5 to 1
+rppd string around VCMI, is held by a two-stage error amplifier at sixteen
+fine segments, and the pair current follows it through the VCMI replica in
+ra_bias. A second loop senses the outputs through two strings of rppd units
+and trims the cascode-source currents until the output common mode equals
+the fine ladder's centre tap. The following table gives the gain budget at
+each corner, from ra_gain and ra_hd3 of the run above and stage_gain of the
+runs named in the table of results (schematic).
+
+| Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
+|---|---|---|---|---|
+| DC gain at the centre (ra_gain) | 10.60 | 10.58 | 10.46 | 10.60 |
+| clocked gain (stage_gain amp_gain) | 10.67 | 10.53 | 10.59 | 10.75 |
+| alpha (stage_gain) | 0.747 | 0.754 | 0.767 | 0.729 |
+| settling loss, % (stage_gain) | 0.34 | 0.53 | 0.27 | 0.22 |
+| tau from the AC response, ns (ra_gain) | 3.18 | 3.21 | 3.14 | 3.00 |
+| output common-mode error, mV (ra_gain) | 0.75 | -1.99 | 0.37 | 2.58 |
+| transistor share of the output conductance, % (ra_gain) | 5.2 | 6.8 | 4.4 | 4.4 |
+| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -3.3 pair | -13.1 cascode | -42.8 pair | -9.1 pair |
+
+The margins take each device class at the model's largest VDSAT over the
+four corners (pair 197 mV, cascode 134 mV, bleeder 285 mV), so a negative
+figure at one corner can still lie above that corner's own VDSAT. The
+transistor share at the source nodes is not measured; only rppd units and
+the pair's own sources meet there.
+
+Over 20 fixed-seed mismatch samples (`signoff sim signoff/meadow.toml
+ra_gain --samples 20`, schematic) the output common-mode error has 5.11 mV
+sigma at tt_1v20_27 and 5.45 mV at ss_1v08_85, against 17.8 mV for the
+first cut's half-scale replica and 1.5 mV in the budget. The same samples
+spread the DC gain with 1.78 and 1.75 sigma about 10.6, because the
+master's input offset falls on its 16.4 mV input; the gain lock holds the
+corners but not the population yet.
+
+The amplifier's three benches also ran at the crossings of the
+specification's ranges that are not corners (`make crossings`, schematic,
+table in crossings/results.md). With fast devices at 85 C and 1.08 V, and
+with slow devices and bcs passives, the stage gain falls to 7.35 and 7.33,
+because alpha drops to 0.70 and the settling loss reaches 2%, and HD3 is
+-44.5 and -45.6 dBc. With fast devices and wcs passives the stage gain is
+8.56 (alpha 0.769) and HD3 -55.9 dBc.
 
 The CPU cost of one conversion, from the cost bench (four conversions of the
 whole converter, `signoff sim signoff/meadow.toml cost --corner CORNER`,
@@ -121,6 +169,7 @@ make check    # builds from source, runs the tests, then signoff run on every co
 | make logic-bench | runs the logic's self-checking testbench in Icarus |
 | make logic-flow | takes the logic through the kit's OpenROAD flow |
 | make test | the project's pytest tests |
+| make crossings | the amplifier's benches at the crossings of the ranges, into crossings/results.md |
 
 ## 4. Open items
 
