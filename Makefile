@@ -28,6 +28,11 @@ netlist: $(GENERATED)
 $(GENERATED): scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py cells benches
 
+netlist: cells/residue_amp.spice
+
+cells/residue_amp.spice: scripts/gen_residue_amp.py
+	$(PYTHON) scripts/gen_residue_amp.py cells
+
 include mk/rtl.mk
 
 # ------------------------------------------------------------------------------

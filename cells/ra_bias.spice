@@ -40,8 +40,8 @@ xm6   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4
 * --------------------------------------------------------------------------
 * The replica takes the cascode branch's 4.25 uA and the lock's share
 * through VLK.
-* The source strip bounds the lock's share near 20 uA at ff_1v32_0 with VLK
-* at its floor, so a lock that runs away cannot crush the cascodes.
+* The 20 kOhm source strip bounds the lock's share, so a lock that runs
+* away cannot crush the cascodes.
 xm8   VCMI VLK  LS1  VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=25.16u ps=25.16u
 xrl1  VDDA LS1  VSS  rppd w=1u l=76u b=0
 
@@ -49,7 +49,7 @@ xrl1  VDDA LS1  VSS  rppd w=1u l=76u b=0
 * VCMI replica
 * --------------------------------------------------------------------------
 * One 2u finger of the pair over twelve times its tail (two units) at a
-* twelfth of its current, so the pair's sources sit at the replica's 0.1 V
+* twelfth of its current, so the pair's sources sit at the replica's 60 mV
 * whatever VGS does.
 xm11  VCMI VCMI RC0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xrc1  RC0  RC1  VSS  rppd w=1u l=5.5u b=0
@@ -62,8 +62,8 @@ xcv   VCMI VSS  cap_cmim w=20u l=20u
 * Bleeder reference
 * --------------------------------------------------------------------------
 * A third replica copies the VCMI replica's current into the bleeder diode,
-* so the bleeders take a fixed share of the pair current (8 fingers against
-* one, 40% at the nominal 250 uA) and can never starve the cascodes.
+* so the bleeders take a fixed share of the pair current (4 fingers against
+* one at a twelfth, a third) and can never starve the cascodes.
 xm13  VBP  VCMI RE0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xre1  RE0  RE1  VSS  rppd w=1u l=5.5u b=0
 xre2  RE1  VSS  VSS  rppd w=1u l=5.5u b=0

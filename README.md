@@ -35,9 +35,11 @@ with half a bit of redundancy and sequences wake-up.
                                                                 +-------------+
 ```
 
-The leaf blocks are hand-written SPICE subcircuits in cells/. The top level
+The leaf blocks are SPICE subcircuits in cells/. The top level
 cells/meadow_adc.spice and the two ladders are typed out by
-scripts/gen_netlists.py, which is committed beside them. The logic is
+scripts/gen_netlists.py, and the residue amplifier, whose long rppd strings
+are regular, by scripts/gen_residue_amp.py; both scripts are committed beside
+their outputs. The other cells are written by hand. The logic is
 SystemVerilog in rtl/.
 
 | Block | File | Purpose |
@@ -164,7 +166,7 @@ make check    # builds from source, runs the tests, then signoff run on every co
 | Target | Does |
 |---|---|
 | make tables | gm/ID and FO4 delay tables of sg13_lv at the four corners, in build/tables |
-| make netlist | types out the top level, the ladders and the fine flash include |
+| make netlist | types out the top level, the ladders, the residue amplifier and the fine flash include |
 | make rtl | compiles the logic for co-simulation |
 | make logic-bench | runs the logic's self-checking testbench in Icarus |
 | make logic-flow | takes the logic through the kit's OpenROAD flow |
