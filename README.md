@@ -58,14 +58,10 @@ SystemVerilog in rtl/.
 
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
-figure comes from the schematic, in one `signoff run signoff/meadow.toml`
-of the committed circuits before the clean-clone CI run (34 min on eight
-cores, SIGNOFF FAIL only because the pending list was not yet updated, and
-stage_gain and flash_count without a value at ss_1v08_0, where the
-operating point failed before the bench's node guesses). The stage_gain and
-flash_count figures come from `signoff sim signoff/meadow.toml stage_gain`
-at each corner after that fix. No block is drawn yet, and the
-error-and-noise model is not built yet.
+figure comes from the schematic, in the `signoff run signoff/meadow.toml`
+of one `.ci/run` on a clean clone of the committed circuits (29.6 min on
+eight cores, SIGNOFF OPEN, every miss on the pending list). No block is
+drawn yet, and the error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
@@ -101,8 +97,8 @@ fine segments, and the pair current follows it through the VCMI replica in
 ra_bias. A second loop senses the outputs through two strings of rppd units
 and trims the cascode-source currents until the output common mode equals
 the fine ladder's centre tap. The following table gives the gain budget at
-each corner, from ra_gain and ra_hd3 of the run above and stage_gain of the
-runs named in the table of results (schematic).
+each corner, from ra_gain, ra_hd3 and stage_gain of the same run
+(schematic).
 
 | Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
 |---|---|---|---|---|
@@ -137,12 +133,13 @@ because alpha drops to 0.70 and the settling loss reaches 2%, and HD3 is
 -44.5 and -45.6 dBc. With fast devices and wcs passives the stage gain is
 8.56 (alpha 0.769) and HD3 -55.9 dBc.
 
-The CPU cost of one conversion, from the cost bench (four conversions of the
-whole converter, `signoff sim signoff/meadow.toml cost --corner CORNER`,
-schematic), is 10.85 s of one core at tt_1v20_27 and 11.89 s at
+The CPU cost of one conversion of the first cut, from the cost bench (four
+conversions of the whole converter, `signoff sim signoff/meadow.toml cost
+--corner CORNER`, schematic), was 10.85 s of one core at tt_1v20_27 and 11.89 s at
 ss_1v08_85, against a budget of 20 s. These ran with no other simulation on the
 machine but each other; with ten simulations sharing its eight cores the
-same deck took 18.3 s and 16.8 s.
+same deck took 18.3 s and 16.8 s. The cost bench was not run again after
+the amplifier's rebuild.
 
 ## 3. Set-up and use
 
