@@ -49,8 +49,8 @@ xrl1  VDDA LS1  VSS  rppd w=1u l=76u b=0
 * VCMI replica
 * --------------------------------------------------------------------------
 * One 2u finger of the pair over twelve times its tail (two units) at a
-* twelfth of its current, so the pair's sources sit at the replica's 60 mV
-* whatever VGS does.
+* twelfth of its current, so the pair's sources sit at the replica's
+* source voltage whatever VGS does.
 xm11  VCMI VCMI RC0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xrc1  RC0  RC1  VSS  rppd w=1u l=5.5u b=0
 xrc2  RC1  RC2  VSS  rppd w=1u l=5.5u b=0
@@ -72,9 +72,10 @@ xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=
 * --------------------------------------------------------------------------
 * Top-plate common mode
 * --------------------------------------------------------------------------
-* VCMIT = VCMI + (VCM - VCMI) / 32, within 0.1 mV of the master's input
-* common mode, from a unit to VCMI and a strip 31 times longer to VCM. Only about 1% of this
-* ratio matters, because VCM - VCMI is below 0.15 V.
+* VCMIT = VCMI + (VCM - VCMI) / 32, within 0.3 mV of the master's input
+* common mode at 30.5, from a unit to VCMI and a strip 31 times longer to
+* VCM. Only about 1% of this ratio matters, because VCM - VCMI is below
+* 0.15 V.
 xrt1  VCMIT VCMI VSS rppd w=1u l=5.5u b=0
 xrt2  VCMX VCMIT VSS rppd w=1u l=176u b=0
 * opened in power-down, so VCM feeds no current into the pulled-down VCMI
