@@ -61,23 +61,28 @@ xcv   VCMI VSS  cap_cmim w=20u l=20u
 * --------------------------------------------------------------------------
 * Bleeder reference
 * --------------------------------------------------------------------------
-* A third replica copies the VCMI replica's current into the bleeder diode,
-* so the bleeders take a fixed share of the pair current (4 fingers against
-* one at a twelfth, a third) and can never starve the cascodes.
+* Another replica copies the VCMI replica's current into the bleeder diode,
+* so the bleeders take a fixed share of the pair current (24 um against
+* 8 um at a twelfth, a quarter) and can never starve the cascodes. A third
+* left the trims near cut-off at ff_1v32_0 with the 7-unit RL.
 xm13  VBP  VCMI RE0  VSS  sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xre1  RE0  RE1  VSS  rppd w=1u l=5.5u b=0
 xre2  RE1  VSS  VSS  rppd w=1u l=5.5u b=0
-xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * --------------------------------------------------------------------------
 * Top-plate common mode
 * --------------------------------------------------------------------------
-* VCMIT = VCMI + (VCM - VCMI) / 32, within 0.3 mV of the master's input
-* common mode at 30.5, from a unit to VCMI and a strip 31 times longer to
-* VCM. Only about 1% of this ratio matters, because VCM - VCMI is below
-* 0.15 V.
-xrt1  VCMIT VCMI VSS rppd w=1u l=5.5u b=0
-xrt2  VCMX VCMIT VSS rppd w=1u l=176u b=0
+* VCMIT = VCMI + (VCM - VCMI) / 20.75, the master's input common mode, from
+* four units to VCMI and a strip 19.75 times longer to VCM. Only about 1% of
+* this ratio matters, because VCM - VCMI is below 0.15 V. Its current,
+* about 1.5 uA at ff_1v32_0, flows into the VCMI replica and narrows the
+* lock's range there, so the divider is long.
+xrt1  VCMIT RT1  VSS rppd w=1u l=5.5u b=0
+xrt2  RT1   RT2  VSS rppd w=1u l=5.5u b=0
+xrt3  RT2   RT3  VSS rppd w=1u l=5.5u b=0
+xrt4  RT3   VCMI VSS rppd w=1u l=5.5u b=0
+xrt5  VCMX  VCMIT VSS rppd w=1u l=434.5u b=0
 * opened in power-down, so VCM feeds no current into the pulled-down VCMI
 xmt   VCMX PDB  VCM  VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * decoupling for the top-plate resets, about 2 pF
