@@ -62,7 +62,7 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 .include $ROOT/benches/fine_flash.inc
 
 * starting guesses for the bias loops; the operating point at ss_1v08_0 failed without them
-.nodeset v(vlk)=0.7 v(vcmi)=0.5 v(vcas)=0.68 v(xamp.vtrim)=0.6
+.nodeset v(vlk)=0.45 v(vcmi)=0.51 v(vcas)=0.65 v(xamp.vtrim)=0.58
 
 .control
 set wr_singlescale

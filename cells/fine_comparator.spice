@@ -54,15 +54,15 @@ XS4   DQ    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd
 * Inverted during reset, so as CLKB falls their channel charge leaves the
 * gates and cancels the kick of the input devices as TAIL and DP rise. The
 * amplifier outputs sit behind about 9 kOhm, so the 31 comparators' kick
-* still pulls the residue. Widths of 0.70, 0.75, 0.77, 0.80 and 0.95 um gave
-* a worst count error of 2, 2, 2, 2 and 3 over the four corners (stage_gain,
-* schematic), and 0.77 um errs by one at three corners and by two at
-* ff_1v32_0 only. Their channel depends on the gate voltage as the input
-* device's does, which cancels the part of the kick that follows the signal.
-XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
-XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
-XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
-XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.77u l=0.7u ad=0.2233p as=0.2233p pd=2.12u ps=2.12u
+* still pulls the residue. On the amplifier with the 7-unit RL, widths of
+* 0.77, 0.80, 0.82 and 0.85 um gave a worst count error of 2, 1, 1 and 2
+* over the four corners (stage_gain, schematic). Their channel depends on
+* the gate voltage as the input device's does, which cancels the part of
+* the kick that follows the signal.
+XD1   CLKB  INP   CLKB  VDDA  sg13_lv_pmos w=0.8u l=0.7u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XD2   CLKB  INN   CLKB  VDDA  sg13_lv_pmos w=0.8u l=0.7u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XD3   CLKB  REFP  CLKB  VDDA  sg13_lv_pmos w=0.8u l=0.7u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XD4   CLKB  REFN  CLKB  VDDA  sg13_lv_pmos w=0.8u l=0.7u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 
 * ------------------------------------------------------------------------
 * NOR set-reset latch

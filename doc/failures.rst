@@ -493,3 +493,14 @@ ss_1v08_85, ss_1v08_0 and ff_1v32_0 (schematic):
 The clamp was left out, because at ss_1v08_85 the lock works at its lowest
 VLK and any clamp that stops the wind-up also takes its loop gain there.
 lock_start stays open at ss_1v08_85.
+
+41. Fine flash count off by two at ff_1v32_0
+============================================
+
+With the 7-unit RL the counts at the ends of the fine range leaned toward
+the centre, by two at ff_1v32_0 with the compensation devices at 0.77 um.
+Widths of 0.80, 0.82 and 0.85 um were run at the four corners (stage_gain,
+schematic): 0.85 um errs by two at ss_1v08_0, and 0.80 and 0.82 um by one
+at every corner. They are now 0.80 um. At 0.81 and 0.82 um the stage_gain
+deck lost its operating point at ss_1v08_0 until its node guesses were
+brought to the new bias (VLK 0.45 V, VTRIM 0.58 V).
