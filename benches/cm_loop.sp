@@ -28,9 +28,10 @@ xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 
 * gate with a series source, so the operating point is the closed loop's.
 * The copy's outputs carry the fine flash's input capacitance as a bench
 * load, 31 inverted PMOS gates of 2.9 um2 at about 7 fF/um2.
-xcore INP INN LOOPP LOOPN CMSL VCAS VBP TRIML VDDA 0 residue_amp_core
-xmast VCMIT VCMIT MASTP MASTN VCAS VBP TRIML VDDA 0 residue_amp_master
-xea   SENSE FT16 TRIML VBN VDDA 0 residue_amp_cmea
+xcore INP INN LOOPP LOOPN CMSL VCAS VBP TRIML TRIMS VDDA 0 residue_amp_core
+xmast VCMIT VCMIT MASTP MASTN VCAS VBP TRIML TRIMS VDDA 0 residue_amp_master
+xea   SENSE FT16 TRIML VBN PD VDDA 0 residue_amp_cmea
+xtsw  TRIMS PD VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=8
 vinject SENSE CMSL dc 0 ac 1
 cloopp LOOPP 0 0.63p
 cloopn LOOPN 0 0.63p

@@ -190,8 +190,8 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
        8.38, and HD3 reached -41.3 dBc at ss_1v08_85.
      - misses convert, transfer_error and ra_hd3
      - rppd tails, a cascoded pair with the bleeders at the cascode sources,
-       and a master-slave gain lock. The DC gain is 10.66 to 10.77 clocked
-       and the stage gain 7.84 to 8.16 at the four corners.
+       and a master-slave gain lock. The clocked gain is 10.55 to 10.77 and
+       the stage gain 7.89 to 8.18 at the four corners (stage_gain).
      - ra_gain (out_transistor_pct, gain) and stage_gain at every corner;
        make crossings
      - yes
@@ -199,8 +199,9 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - Incomplete settling took 6% of the gain at ss_1v08_0 (DC 11.13,
        clocked 10.45), because RL went to 34.5 kOhm.
      - moves the stage gain with R and C
-     - RL of 8.9 kOhm in parallel with the sense string, tau near 3.5 ns
-       from ra_gain's AC run; settling loss 0.2 to 0.5% from stage_gain.
+     - RL of seven units in parallel with a long sense string, a load of
+       about 8.9 kOhm, tau 3.0 to 3.3 ns from ra_gain's AC run; settling
+       loss 0.2 to 0.5% from stage_gain.
      - stage_gain (settling_loss_pct, tau_ns) beside ra_gain (tau_ns)
      - yes
    * - 18
@@ -225,12 +226,15 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
        comparators stop deciding at ss_1v08_0 when their inputs sit at
        0.65 V.
      - misses ra_hd3
-     - Open. The output common mode stays at 0.60 V on the fine ladder's
-       centre tap, so the cascode lacks headroom at ss_1v08_85 (ra_hd3
-       -46.7 dBc there). A fine comparator that works at 0.65 V with its
-       offset within 6 mV was not found (failure note 27).
+     - The output common mode stays at 0.60 V on the fine ladder's centre
+       tap, because no fine comparator that works at 0.65 V with its offset
+       within 6 mV was found (failure note 27). HD3 there was set less by
+       the headroom than by the cascodes' current swing (failure note 38):
+       with RL shortened to seven units and a long sense string, ra_hd3
+       reads -51.4 dBc at ss_1v08_85 and -51.7 at ss_1v08_0, and ra_range
+       -1.8% at 1.0 Vppd.
      - ra_hd3 saturation margins and flash_count at every corner
-     - bench yes, fix no
+     - yes
    * - 21
      - With rppd tails the pair is pseudo-differential, so 1.3 mV of VGS
        mismatch between the VCMI replica and a pair device gives about
@@ -238,12 +242,14 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
        loop left 17.8 mV sigma over 20 samples.
      - misses convert and transfer_error on part of the population
      - A common-mode loop that senses the real outputs through two strings
-       of 18 rppd units and trims the cascode-source currents; 43 to 46 dB
-       of loop gain and 65 to 68 degrees of margin (cm_loop). The 20-sample
-       mismatch run of the output common mode was not made.
+       of twelve long rppd units and trims the cascode-source currents; 38
+       to 44 dB of loop gain and 64 to 69 degrees of margin (cm_loop). Over
+       20 mismatch samples (ra_gain) the output common-mode error has
+       3.70 mV sigma at tt_1v20_27 and 3.83 mV at ss_1v08_85, against
+       1.5 mV in the budget, so this stays open.
      - cm_loop at every corner; ra_gain cm_error_mv with mismatch samples;
        make overload
-     - loop yes, mismatch run no
+     - loop yes, budget no
    * - 22
      - The beta-multiplier's gm R drifts by -7% and +5% over the corners,
        which alone moves the gain by up to 2.8%, and alpha spreads 1.3%.
@@ -271,8 +277,9 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
    * - 25
      - A quarter-size master of a 24 um pair has devices of 1.8 um2, about
        4 mV sigma of input offset for the pair (NMOS 3.9 mV um), against a
-       master input of 16.4 mV. That is about 25% of gain sigma, far over
-       the 0.7% line of the gain budget.
+       master input of 16.4 mV, now 24.1 mV. Over 20 mismatch samples
+       (ra_gain) the DC gain has 1.42 sigma at tt_1v20_27 and 1.27 at
+       ss_1v08_85 about 10.5, far over the 0.7% line of the gain budget.
      - breaks the stage gain on part of the population
      - Open. The master needs a larger input with a matching cut in its
        load, more area, or a clocked measurement that cancels its offset.

@@ -448,8 +448,15 @@ VTRIM is now pulled to VSS in power-down and its capacitor returns to VSS,
 so the trims hold the outputs up at release and during a ramp, and the
 common-mode amplifier has four times the tail current (34 uA) with 2 um by
 4 um inputs, 16 um mirrors and a 76 um capacitor. The lock's Miller
-capacitor is 12 um. bias_start then reads 440 to 966 ns (limit 1000), and
-lock_ns 577 to 1155 ns, still over 700 at ss_1v08_85.
+capacitor is 12 um. With VTRIM low the standby current rose to 24.4 uA at
+ff_1v32_0 and 85 C (standby), because the common-mode amplifier's input
+devices carried current around its tail into the pull-down, and then to
+2047 nA from the trims feeding the pairs' leakage. The amplifier's mirror
+and all trims now take their supply through PMOS switches that open in
+power-down, and standby reads 1516 nA. bias_start then reads 437 to 980 ns
+(limit 1000), and lock_ns 574 to 1180 ns, still over 700 at ss_1v08_85.
+The master's outputs sit at the rail until the trims settle, so the lock
+still winds up and overshoots by about 14% there.
 
 Attempts on the start-up, bias_start start_ns and lock_ns at tt_1v20_27,
 ss_1v08_85, ss_1v08_0 and ff_1v32_0 (schematic):
