@@ -496,6 +496,14 @@ ss_1v08_85, ss_1v08_0 and ff_1v32_0 (schematic):
      - 536 / 845 / 607 / 429
      - 650 / 1026 / 657 / 564
      - loop gain 17 dB at ss_1v08_85
+   * - tails of the lock's first pair 25% stronger, so that a master at the rail reads as high gain
+     - ss_1v08_85 only: 819
+     - 945
+     - still winds up; the lock's balance moves by 0.8% with the output common-mode error
+   * - the same with the lock's second-stage gate pulled low in power-down
+     - ss_1v08_85 only: 819
+     - 945
+     - no change in the wind-up
 
 The clamp was left out, because at ss_1v08_85 the lock works at its lowest
 VLK and any clamp that stops the wind-up also takes its loop gain there.

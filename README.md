@@ -90,15 +90,15 @@ drawn yet, and the error-and-noise model is not built yet.
 ### 2.1 Residue amplifier
 
 The amplifier is a 24 um by 0.3 um NMOS pair with NMOS cascodes, rppd tails
-and degeneration, rppd loads, and PMOS bleeders that feed the cascode
-sources. A quarter-size master, driven from the references by a 29.5 to 1
-rppd string around VCMI, is held by a two-stage error amplifier at sixteen
-fine segments, and the pair current follows it through the VCMI replica in
-ra_bias. A second loop senses the outputs through two strings of rppd units
-and trims the cascode-source currents until the output common mode equals
-the fine ladder's centre tap. The following table gives the gain budget at
-each corner, from ra_gain, ra_hd3 and stage_gain of the same run
-(schematic).
+and degeneration, rppd loads of seven units, and PMOS bleeders that feed the
+cascode sources. A quarter-size master with the same unit ratios, driven
+from the references by a 19.75 to 1 rppd string around VCMI, is held by a
+two-stage error amplifier at sixteen fine segments, and the pair current
+follows it through the VCMI replica in ra_bias. A second loop senses the
+outputs through two strings of long rppd units and trims the cascode-source
+currents until the output common mode equals the fine ladder's centre tap.
+The following table gives the gain budget at each corner, from ra_gain,
+ra_hd3 and stage_gain of the same run (schematic).
 
 | Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
 |---|---|---|---|---|
@@ -127,11 +127,13 @@ corners but not the population yet.
 
 The amplifier's three benches also ran at the crossings of the
 specification's ranges that are not corners (`make crossings`, schematic,
-table in crossings/results.md). With fast devices at 85 C and 1.08 V, and
-with slow devices and bcs passives, the stage gain falls to 7.35 and 7.33,
-because alpha drops to 0.70 and the settling loss reaches 2%, and HD3 is
--44.5 and -45.6 dBc. With fast devices and wcs passives the stage gain is
-8.56 (alpha 0.769) and HD3 -55.9 dBc.
+table in crossings/results.md). HD3 at 0.8 Vppd is -48.85 dBc with fast
+devices at 85 C and 1.08 V, -49.77 with slow devices and bcs passives, and
+-56.34 with fast devices and wcs passives. The stage gain misses its window
+at all three: 7.52 and 7.47, because alpha drops to 0.709 and 0.717 and the
+settling loss reaches 1.1%, and 8.44 with alpha at 0.774. The gain lock
+holds the amplifier's own gain (10.43 to 10.91 clocked), so the misses are
+alpha's, which the lock cannot see.
 
 The CPU cost of one conversion of the first cut, from the cost bench (four
 conversions of the whole converter, `signoff sim signoff/meadow.toml cost

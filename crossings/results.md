@@ -11,36 +11,36 @@ The following table gives every figure that each bench printed.
 
 | Bench | Figure | ff_1v08_85 | ss_1v08_85_bcs | ff_1v32_0_wcs |
 |---|---|---|---|---|
-| ra_gain | cm_error_mv | -2.2368 | -3.4243 | 2.5361 |
-| ra_gain | lock_error_pct | 0.73462 | 0.017121 | 5.4201 |
-| ra_gain | vcmi_v | 0.43616 | 0.5565 | 0.40529 |
-| ra_gain | vcas_v | 0.65101 | 0.74841 | 0.58466 |
-| ra_gain | out_transistor_pct | 6.917 | 7.1751 | 4.4911 |
-| ra_gain | f3db | 5.5278e+07 | 6.0186e+07 | 4.3859e+07 |
-| ra_gain | tau_ns | 2.8792 | 2.6444 | 3.6288 |
-| ra_gain | gain | 10.667 | 10.559 | 11.022 |
-| ra_gain | a1 | 10.759 | 10.635 | 11.026 |
-| ra_gain | a3_rel | -20.838 | -17.521 | -4.8776 |
-| ra_gain | edge_error_pct | -4.745 | -4.096 | -1.012 |
-| ra_gain | hd3_poly_dbc | -42.85 | -44.16 | -55.89 |
-| stage_gain | alpha | 0.698 | 0.7067 | 0.7689 |
-| stage_gain | stage_gain | 7.353 | 7.3268 | 8.5558 |
-| stage_gain | amp_gain | 10.534 | 10.368 | 11.128 |
-| stage_gain | stage_offset_mv | 1.4 | 2.15 | -0.14 |
-| stage_gain | stage_nonlinearity_mv | 14.78 | 17.78 | 4.61 |
-| stage_gain | settling_loss_pct | 1.954 | 2.23 | 0.296 |
-| stage_gain | tau_ns | 11.567 | 14.029 | 4.238 |
+| ra_gain | cm_error_mv | -4.1693 | -5.3655 | 3.2733 |
+| ra_gain | lock_error_pct | 1.408 | 0.40742 | 3.1524 |
+| ra_gain | vcmi_v | 0.4237 | 0.54452 | 0.39589 |
+| ra_gain | vcas_v | 0.63881 | 0.73679 | 0.57535 |
+| ra_gain | out_transistor_pct | 6.8099 | 7.0629 | 4.3839 |
+| ra_gain | f3db | 5.3265e+07 | 5.794e+07 | 4.2246e+07 |
+| ra_gain | tau_ns | 2.988 | 2.7469 | 3.7673 |
+| ra_gain | gain | 10.594 | 10.446 | 10.798 |
+| ra_gain | a1 | 10.655 | 10.494 | 10.801 |
+| ra_gain | a3_rel | -13.264 | -11.101 | -4.4266 |
+| ra_gain | edge_error_pct | -2.968 | -2.568 | -0.956 |
+| ra_gain | hd3_poly_dbc | -46.61 | -47.89 | -56.38 |
+| stage_gain | alpha | 0.7092 | 0.7165 | 0.7735 |
+| stage_gain | stage_gain | 7.5214 | 7.4725 | 8.4414 |
+| stage_gain | amp_gain | 10.605 | 10.429 | 10.913 |
+| stage_gain | stage_offset_mv | 1.63 | 2.29 | -0.2 |
+| stage_gain | stage_nonlinearity_mv | 12.38 | 14.8 | 3.46 |
+| stage_gain | settling_loss_pct | 1.129 | 1.111 | 0.293 |
+| stage_gain | tau_ns | 8.955 | 9.558 | 4.063 |
 | stage_gain | flash_count_error | 1 | 1 | 1 |
-| ra_hd3 | vcmi_v | 0.43616 | 0.5565 | 0.40529 |
-| ra_hd3 | ac_gain | 10.668 | 10.56 | 11.023 |
-| ra_hd3 | hd3_dbc | -44.5 | -45.6 | -55.9 |
-| ra_hd3 | hd3_record_dbc | -41.85 | -43.96 | -47.95 |
-| ra_hd3 | swing_p_v | 0.3928 | 0.3936 | 0.3989 |
-| ra_hd3 | swing_n_v | 0.3927 | 0.3935 | 0.3989 |
-| ra_hd3 | margin_mv | -50.5 | -39 | -18.1 |
-| ra_hd3 | margin_pair_mv | 63 | 47.9 | -18.1 |
-| ra_hd3 | margin_casc_mv | -50.5 | -39 | 49 |
-| ra_hd3 | margin_bleed_mv | 388.8 | 406.2 | 767.4 |
+| ra_hd3 | vcmi_v | 0.4237 | 0.54452 | 0.39589 |
+| ra_hd3 | ac_gain | 10.595 | 10.447 | 10.799 |
+| ra_hd3 | hd3_dbc | -48.85 | -49.77 | -56.34 |
+| ra_hd3 | hd3_record_dbc | -45.36 | -47.92 | -50.37 |
+| ra_hd3 | swing_p_v | 0.3958 | 0.3962 | 0.399 |
+| ra_hd3 | swing_n_v | 0.3958 | 0.3961 | 0.399 |
+| ra_hd3 | margin_mv | -35.5 | -24.5 | -30.9 |
+| ra_hd3 | margin_pair_mv | 50.3 | 35.9 | -30.9 |
+| ra_hd3 | margin_casc_mv | -35.5 | -24.5 | 65.5 |
+| ra_hd3 | margin_bleed_mv | 419.1 | 435.4 | 788.6 |
 
 The crossings are the following.
 
