@@ -59,33 +59,38 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of the committed circuits (29.6 min on
+of one `.ci/run` on a clean clone of the committed circuits (27.3 min on
 eight cores, SIGNOFF OPEN, every miss on the pending list). No block is
 drawn yet, and the error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
-| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.26 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 36.63 dB | ss_1v08_0 | 42.49 ff_1v32_0, 44.66 ss_1v08_85 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.229 LSB | ff_1v32_0 | 1.02 tt, 1.202 ss_1v08_85, 1.205 ss_1v08_0 | no |
-| wake_up, release to DV and settled codes | at most 1000 ns | no value | ss_1v08_85 and ss_1v08_0, runs stop | | no |
-| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | no value | ss_1v08_85 and ss_1v08_0, runs stop | | no |
-| active_power | at most 1.6 mW | 0.745 mW | tt_1v20_27 | | yes |
-| standby_current | at most 2000 nA | 1432 nA | ff_1v32_0, 85 C | | yes |
-| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -47.06 dBc | ss_1v08_85 | -53.79 tt, -48.89 ss_1v08_0, -56.58 ff_1v32_0 | no |
+| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.88 dB | tt_1v20_27 | | yes |
+| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 45.07 ss_1v08_85, 45.63 ff_1v32_0 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.182 LSB | ss_1v08_0 | 0 tt, 0.948 ss_1v08_85, 1.15 ff_1v32_0 | no |
+| wake_up, release to DV and settled codes | at most 1000 ns | 818.1 ns | every corner | | yes |
+| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | 0 | every corner | | yes |
+| active_power | at most 1.6 mW | 0.748 mW | tt_1v20_27 | | yes |
+| standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
+| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.37 dBc | ss_1v08_85 | -56.03 tt, -51.69 ss_1v08_0, -57.51 ff_1v32_0 | yes |
 | fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 1 sample stops in the clock buffer | | no |
-| bias_start | at most 1000 ns | 1838.5 ns | ss_1v08_85 | 1169.5 tt, 1582.5 ss_1v08_0, 892.7 ff_1v32_0 | no |
-| cm_loop_margin, output common-mode loop | at least 60 deg | 62.07 deg | ss_1v08_0 | 63.1 tt, 63.7 ss_1v08_85, 68.5 ff_1v32_0 | yes |
-| lock_margin, gain lock (project row) | at least 60 deg | 73.86 deg | ss_1v08_0 | 76.4 tt, 101.6 ss_1v08_85, 92.2 ff_1v32_0 | yes |
-| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 2020.5 ns | ss_1v08_85 | 1249.5 tt, 1649.5 ss_1v08_0, 1025.7 ff_1v32_0 | no |
-| stage_gain, alpha A (project row) | 7.76 to 8.24 | 7.842 | ff_1v32_0 | 7.970 tt, 7.939 ss_1v08_85, 8.118 ss_1v08_0 | yes |
+| bias_start | at most 1000 ns | 979.5 ns | ss_1v08_85 | 551.5 tt, 628.5 ss_1v08_0, 436.5 ff_1v32_0 | yes |
+| cm_loop_margin, output common-mode loop | at least 60 deg | 64.34 deg | ss_1v08_0 | 65.1 tt, 67.9 ss_1v08_85, 69.2 ff_1v32_0 | yes |
+| lock_margin, gain lock (project row) | at least 60 deg | 65.55 deg | ss_1v08_0 | 67.4 tt, 94.4 ss_1v08_85, 71.1 ff_1v32_0 | yes |
+| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1179.5 ns | ss_1v08_85 | 657.5 tt, 680.5 ss_1v08_0, 573.5 ff_1v32_0 | no |
+| stage_gain, alpha A (project row) | 7.76 to 8.24 | 8.177 | ss_1v08_0 | 8.024 tt, 8.032 ss_1v08_85, 7.885 ff_1v32_0 | yes |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
-| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -3.071 % | ss_1v08_85 | -1.527 tt, -2.621 ss_1v08_0, -1.081 ff_1v32_0 | no |
+| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.797 % | ss_1v08_85 | -1.177 tt, -1.767 ss_1v08_0, -0.980 ff_1v32_0 | yes |
 | sndr_model | at least 46 dB | not built | | | no |
 | model_agreement | at most 0.3 LSB | not built | | | no |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.061 ns, 0.141 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
+
+wake_up and wake_flagged now run at every corner, but the wake bench still
+puts the residue near 4.5 LSB (design review finding 24), so a code within
+1 LSB there does not yet show that the gain lock has settled; lock_start
+reads 1179.5 ns at ss_1v08_85, against the 700 ns share of the wake budget.
 
 ### 2.1 Residue amplifier
 
@@ -102,14 +107,15 @@ ra_hd3 and stage_gain of the same run (schematic).
 
 | Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
 |---|---|---|---|---|
-| DC gain at the centre (ra_gain) | 10.60 | 10.58 | 10.46 | 10.60 |
-| clocked gain (stage_gain amp_gain) | 10.67 | 10.53 | 10.59 | 10.75 |
-| alpha (stage_gain) | 0.747 | 0.754 | 0.767 | 0.729 |
-| settling loss, % (stage_gain) | 0.34 | 0.53 | 0.27 | 0.22 |
-| tau from the AC response, ns (ra_gain) | 3.18 | 3.21 | 3.14 | 3.00 |
-| output common-mode error, mV (ra_gain) | 0.75 | -1.99 | 0.37 | 2.58 |
-| transistor share of the output conductance, % (ra_gain) | 5.2 | 6.8 | 4.4 | 4.4 |
-| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -3.3 pair | -13.1 cascode | -42.8 pair | -9.1 pair |
+| DC gain at the centre (ra_gain) | 10.57 | 10.49 | 10.46 | 10.60 |
+| clocked gain (stage_gain amp_gain) | 10.67 | 10.53 | 10.60 | 10.76 |
+| alpha (stage_gain) | 0.752 | 0.762 | 0.771 | 0.733 |
+| settling loss, % (stage_gain) | 0.32 | 0.41 | 0.32 | 0.19 |
+| tau from the AC response, ns (ra_gain) | 3.30 | 3.33 | 3.26 | 3.11 |
+| gain lock's static error, % (ra_gain lock_error_pct) | 1.23 | 0.71 | 0.78 | 1.42 |
+| output common-mode error, mV (ra_gain) | -0.08 | -3.51 | -0.29 | 2.39 |
+| transistor share of the output conductance, % (ra_gain) | 5.3 | 6.6 | 4.4 | 4.5 |
+| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.2 pair | 0.6 cascode | -50.0 pair | -19.3 pair |
 
 The margins take each device class at the model's largest VDSAT over the
 four corners (pair 197 mV, cascode 134 mV, bleeder 285 mV), so a negative
@@ -118,12 +124,13 @@ transistor share at the source nodes is not measured; only rppd units and
 the pair's own sources meet there.
 
 Over 20 fixed-seed mismatch samples (`signoff sim signoff/meadow.toml
-ra_gain --samples 20`, schematic) the output common-mode error has 5.11 mV
-sigma at tt_1v20_27 and 5.45 mV at ss_1v08_85, against 17.8 mV for the
-first cut's half-scale replica and 1.5 mV in the budget. The same samples
-spread the DC gain with 1.78 and 1.75 sigma about 10.6, because the
-master's input offset falls on its 16.4 mV input; the gain lock holds the
-corners but not the population yet.
+ra_gain --samples 20`, schematic, run before the last commit, whose changes
+are power-down switches) the output common-mode error has 3.70 mV sigma at
+tt_1v20_27 and 3.83 mV at ss_1v08_85, against 5.11 and 5.45 mV for the
+amplifier's previous cut, 17.8 mV for the first cut's half-scale replica and
+1.5 mV in the budget. The same samples spread the DC gain with 1.42 and
+1.27 sigma about 10.5, because the master's input offset falls on its
+24.1 mV input; the gain lock holds the corners but not the population.
 
 The amplifier's three benches also ran at the crossings of the
 specification's ranges that are not corners (`make crossings`, schematic,
