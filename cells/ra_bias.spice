@@ -76,7 +76,7 @@ xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=
 * VCMIT = VCMI + (VCM - VCMI) / 20.75, the master's input common mode, from
 * four units to VCMI and a strip 19.75 times longer to VCM. Only about 1% of
 * this ratio matters, because VCM - VCMI is below 0.15 V. Its current,
-* about 1.5 uA at ff_1v32_0, flows into the VCMI replica and narrows the
+* about 1.8 uA at ff_1v32_0, flows into the VCMI replica and narrows the
 * lock's range there, so the divider is long.
 xrt1  VCMIT RT1  VSS rppd w=1u l=5.5u b=0
 xrt2  RT1   RT2  VSS rppd w=1u l=5.5u b=0

@@ -429,7 +429,7 @@ After the master's input string went to 20.75 units, the top-plate divider
 in ra_bias carried 6 uA into the VCMI replica at ff_1v32_0, more than the
 replica needed there. VLK sat at 1.24 V, the lock's PMOS was off, and the
 master's gain read 8.4% high (ra_gain lock_error_pct). The divider was made
-four times longer (1.5 uA), and the bleeders went from a third to a quarter
+four times longer (1.8 uA), and the bleeders went from a third to a quarter
 of the pair current, because the shorter RL left the trims near cut-off at
 ff_1v32_0.
 
@@ -446,7 +446,7 @@ ramp VTRIM followed VDDA through its capacitor, with the same result.
 
 VTRIM is now pulled to VSS in power-down and its capacitor returns to VSS,
 so the trims hold the outputs up at release and during a ramp, and the
-common-mode amplifier has four times the tail current (34 uA) with 2 um by
+common-mode amplifier has a tail four times as wide (13 to 24 uA) with 2 um by
 4 um inputs, 16 um mirrors and a 76 um capacitor. The lock's Miller
 capacitor is 12 um. With VTRIM low the standby current rose to 24.4 uA at
 ff_1v32_0 and 85 C (standby), because the common-mode amplifier's input
@@ -480,7 +480,7 @@ ss_1v08_85, ss_1v08_0 and ff_1v32_0 (schematic):
      - 476 / 675 / 605 / 413
      - 547 / 837 / 663 / 571
      - output common-mode error 28 to 42 mV from the mirror's systematic error
-   * - VTRIM low in power-down, capacitor to VSS, 4 um inputs, 34 uA, 10 um Miller capacitor
+   * - VTRIM low in power-down, capacitor to VSS, 4 um inputs, four tail fingers, 10 um Miller capacitor
      - 426 / 1050 / 694 / 381
      - 565 / 1267 / 810 / 447
      - common-mode margin 46 to 55 deg, lock margin 54 deg at ss_1v08_0
