@@ -243,10 +243,14 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - misses convert and transfer_error on part of the population
      - A common-mode loop that senses the real outputs through two strings
        of twelve long rppd units and trims the cascode-source currents; 38
-       to 44 dB of loop gain and 64 to 69 degrees of margin (cm_loop). Over
-       20 mismatch samples (ra_gain) the output common-mode error has
-       3.70 mV sigma at tt_1v20_27 and 3.83 mV at ss_1v08_85, against
-       1.5 mV in the budget, so this stays open.
+       to 46 dB of loop gain and 67 to 71 degrees of margin (cm_loop). Its
+       amplifier has 4 um by 8 um inputs and a 32 um by 2 um mirror, and a
+       zero resistor in series with its capacitor. Over 20 mismatch
+       samples (ra_gain) the output common-mode error has 2.32 mV sigma at
+       tt_1v20_27 and 2.56 mV at ss_1v08_85 (3.85 and 3.83 mV before),
+       against 1.5 mV in the budget, so this stays open: 1.6 mV of it
+       follows the gain lock's VCMI, and the rest needs a first stage
+       that gains several hundred (failure note 42).
      - cm_loop at every corner; ra_gain cm_error_mv with mismatch samples;
        make overload
      - loop yes, budget no
@@ -278,10 +282,14 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - A quarter-size master of a 24 um pair has devices of 1.8 um2, about
        4 mV sigma of input offset for the pair (NMOS 3.9 mV um), against a
        master input of 16.4 mV, now 24.1 mV. Over 20 mismatch samples
-       (ra_gain) the DC gain has 1.42 sigma at tt_1v20_27 and 1.27 at
+       (ra_gain) the DC gain has 1.44 sigma at tt_1v20_27 and 1.29 at
        ss_1v08_85 about 10.5, far over the 0.7% line of the gain budget.
      - breaks the stage gain on part of the population
-     - Open. The master needs a larger input with a matching cut in its
-       load, more area, or a clocked measurement that cancels its offset.
+     - Open. Area alone cannot close it: a full-size master has about
+       2 mV of offset sigma, and its input cannot exceed the pair's linear
+       range of about 76 mV, which leaves 2.7%. The master needs a clocked
+       measurement that cancels its offset and the lock amplifier's
+       (chopped inputs and taps with a hold after the integrator, or an
+       auto-zeroed master).
      - ra_gain and stage_gain with mismatch samples
      - no
