@@ -243,7 +243,7 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - misses convert and transfer_error on part of the population
      - A common-mode loop that senses the real outputs through two strings
        of twelve long rppd units and trims the cascode-source currents; 38
-       to 46 dB of loop gain and 67 to 71 degrees of margin (cm_loop). Its
+       to 46 dB of loop gain and 78 to 81 degrees of margin (cm_loop). Its
        amplifier has 4 um by 8 um inputs and a 32 um by 2 um mirror, and a
        zero resistor in series with its capacitor. Over 20 mismatch
        samples (ra_gain) the output common-mode error has 2.32 mV sigma at

@@ -557,16 +557,21 @@ Attempts (ra_gain and cm_loop at the four corners, schematic):
    * - inputs 4u by 8u, mirror 32u by 2u (the old W/L with four and eight times the area), no zero resistor
      - systematic error -2.64 / +1.70 mV at ss_1v08_85 and ff_1v32_0, margin 54.3 to 61.1 deg
    * - the same with 2.1 kOhm in series with the capacitor
-     - margin 77.7 to 80.8 deg, but the residue's settling loss 0.24 to 0.63% and tau 4.8 to 6.0 ns in stage_gain (0.19 to 0.41%, 4.1 to 4.8 ns before)
+     - margin 77.7 to 80.8 deg, bias_start 538.5 / 973.5 / 593.5 / 425.5 ns, but the residue's settling loss 0.24 to 0.63% and tau 4.8 to 6.0 ns in stage_gain (0.19 to 0.41%, 4.1 to 4.8 ns before)
    * - the same with a 56 um capacitor and 3.6 kOhm
      - margin 71 to 75 deg and lock_start 978.5 ns at ss_1v08_85, but stage_gain tau 6.6 to 7.8 ns, the fine count off by two at ff_1v32_0, and the clocked deck lost at ss_1v08_85 ('timestep too small')
    * - 76 um capacitor with 1.1 kOhm
-     - kept: margin 67.0 to 70.7 deg, settling loss 0.21 to 0.43%, stage gain 8.014 / 8.033 / 8.172 / 7.876, bias_start 548.5 / 973.5 / 603.5 / 433.5 ns
+     - margin 67.0 to 70.7 deg, settling loss 0.21 to 0.43%, stage gain 8.014 / 8.033 / 8.172 / 7.876, but the converter deck (sine) stops at 4.85 ns at tt_1v20_27 with 'timestep too small'; it did so again with 0.2 kOhm, while 2.1 kOhm ran past that edge
+   * - 2.1 kOhm with 0.5 pF straight from VTRIM to VSS
+     - settling loss still 0.25 to 0.61%; the kicks through the trims' gates are not the cause
+   * - 76 um capacitor with 2.1 kOhm
+     - kept, as above: margin 77.7 to 80.8 deg, settling loss within the 0.5% budget except 0.63% at ss_1v08_85 (stage_gain, not a row), stage gain 8.035 / 8.046 / 8.206 / 7.896
 
 With the kept version the error over 20 samples is 2.32 mV sigma at
 tt_1v20_27 and 2.56 mV sigma about a mean of -2.52 mV at ss_1v08_85. A
 straight-line fit against VCMI takes out 1.6 mV sigma; 1.65 to 1.71 mV
-sigma stays, the amplifier's own offset. The budget needs a first stage
+sigma stays, the amplifier's own offset. The zero resistor costs settling
+at ss_1v08_85, 0.63% against the 0.5% budget. The budget needs a first stage
 gaining several hundred, which at a 0.6 V input and 1.08 V supply means
 cascodes or a second stage, and a gain lock whose VCMI does not wander.
 It stays open on signoff/pending.
