@@ -17,13 +17,9 @@ vinp INPS 0 {vcm + vin / 2}
 vinn INNS 0 {vcm - vin / 2}
 
 * Converting until 320 ns, then power-down until 783 ns and again from 2020
-* to 2087 ns.
+* to 2087 ns. The operating point still fails at ss_1v08_0.
 vpds PDL 0 pwl(0 0 320n 0 321n {vdd} 783n {vdd} 783.2n 0 2020n 0 2021n {vdd} 2087n {vdd} 2087.2n 0)
 rpds PDL PDS 1
-
-* starting guesses for the bias loops; without them the operating point at
-* ss_1v08_0 fails after gmin and source stepping
-.nodeset v(xadc.vlk)=0.45 v(xadc.vcmi)=0.51 v(xadc.vcas)=0.65 v(xadc.xamp.vtrim)=0.58
 
 .control
 set wr_singlescale

@@ -243,14 +243,12 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - misses convert and transfer_error on part of the population
      - A common-mode loop that senses the real outputs through two strings
        of twelve long rppd units and trims the cascode-source currents; 38
-       to 46 dB of loop gain and 78 to 81 degrees of margin (cm_loop). Its
-       amplifier has 4 um by 8 um inputs and a 32 um by 2 um mirror, and a
-       zero resistor in series with its capacitor. Over 20 mismatch
-       samples (ra_gain) the output common-mode error has 2.32 mV sigma at
-       tt_1v20_27 and 2.56 mV at ss_1v08_85 (3.85 and 3.83 mV before),
-       against 1.5 mV in the budget, so this stays open: 1.6 mV of it
-       follows the gain lock's VCMI, and the rest needs a first stage
-       that gains several hundred (failure note 42).
+       to 44 dB of loop gain and 64 to 69 degrees of margin (cm_loop). Over
+       20 mismatch samples (ra_gain) the output common-mode error has
+       3.85 mV sigma at tt_1v20_27 and 3.83 mV at ss_1v08_85, against
+       1.5 mV in the budget, so this stays open. A larger common-mode
+       amplifier with a zero resistor reached 2.32 and 2.56 mV but stopped
+       the converter decks, and was not kept (failure note 42).
      - cm_loop at every corner; ra_gain cm_error_mv with mismatch samples;
        make overload
      - loop yes, budget no

@@ -561,17 +561,20 @@ Attempts (ra_gain and cm_loop at the four corners, schematic):
    * - the same with a 56 um capacitor and 3.6 kOhm
      - margin 71 to 75 deg and lock_start 978.5 ns at ss_1v08_85, but stage_gain tau 6.6 to 7.8 ns, the fine count off by two at ff_1v32_0, and the clocked deck lost at ss_1v08_85 ('timestep too small')
    * - 76 um capacitor with 1.1 kOhm
-     - margin 67.0 to 70.7 deg, settling loss 0.21 to 0.43%, stage gain 8.014 / 8.033 / 8.172 / 7.876, but the converter deck (sine) stops at 4.85 ns at tt_1v20_27 with 'timestep too small'; it did so again with 0.2 kOhm, while 2.1 kOhm ran past that edge
+     - margin 67.0 to 70.7 deg, settling loss 0.21 to 0.43%, stage gain 8.014 / 8.033 / 8.172 / 7.876, but the converter deck (sine) stops at 4.85 ns at tt_1v20_27 with 'timestep too small'; it did so again with 0.2 kOhm
    * - 2.1 kOhm with 0.5 pF straight from VTRIM to VSS
      - settling loss still 0.25 to 0.61%; the kicks through the trims' gates are not the cause
    * - 76 um capacitor with 2.1 kOhm
-     - kept, as above: margin 77.7 to 80.8 deg, settling loss within the 0.5% budget except 0.63% at ss_1v08_85 (stage_gain, not a row), stage gain 8.035 / 8.046 / 8.206 / 7.896
+     - the wake deck stops at 3.36 us at ff_1v32_0 with 'timestep too small', and its operating point fails at ss_1v08_0 without node guesses
 
-With the kept version the error over 20 samples is 2.32 mV sigma at
-tt_1v20_27 and 2.56 mV sigma about a mean of -2.52 mV at ss_1v08_85. A
-straight-line fit against VCMI takes out 1.6 mV sigma; 1.65 to 1.71 mV
-sigma stays, the amplifier's own offset. The zero resistor costs settling
-at ss_1v08_85, 0.63% against the 0.5% budget. The budget needs a first stage
-gaining several hundred, which at a 0.6 V input and 1.08 V supply means
-cascodes or a second stage, and a gain lock whose VCMI does not wander.
-It stays open on signoff/pending.
+None of these was kept: the first common-mode amplifier (2u by 4u inputs,
+16u by 1u mirror, no zero resistor) is back, because every version with
+the larger devices and the zero resistor stopped one of the converter
+decks on a clock edge, and there was no time left in this round to find
+the deck's cause. With the 2.1 kOhm version the error over 20 samples was
+2.32 mV sigma at tt_1v20_27 and 2.56 mV sigma about a mean of -2.52 mV at
+ss_1v08_85 (ra_gain, schematic, d8e8911). A straight-line fit against VCMI
+takes out 1.6 mV sigma; 1.65 to 1.71 mV sigma stays, the amplifier's own
+offset. The budget needs a first stage gaining several hundred, which at a
+0.6 V input and 1.08 V supply means cascodes or a second stage, and a gain
+lock whose VCMI does not wander. It stays open on signoff/pending.

@@ -124,17 +124,17 @@ transistor share at the source nodes is not measured; only rppd units and
 the pair's own sources meet there.
 
 Over 20 fixed-seed mismatch samples (`signoff sim signoff/meadow.toml
-ra_gain --samples 20`, schematic, run on d8e8911; the later commits changed
-only the resistor in series with the common-mode capacitor, which carries
-no DC) the output common-mode error has 2.32 mV sigma at tt_1v20_27 and
-2.56 mV sigma about a mean of -2.52 mV at ss_1v08_85. The previous
-common-mode amplifier left 3.85 and 3.83 mV, the amplifier's cut before it
-5.11 and 5.45 mV, the first cut's half-scale replica 17.8 mV, and the
-budget is 1.5 mV. About 1.6 mV sigma of it follows VCMI, which the gain
-lock moves with the master's offset; the amplifier's own offset leaves 1.65
-to 1.71 mV (failure note 42). The same samples spread the DC gain from 9.27
-to 13.58 (1.44 sigma about 10.5), because the master's input offset falls on
-its 24.1 mV input; the gain lock holds the corners but not the population.
+ra_gain --samples 20`, schematic) the output common-mode error has 3.85 mV
+sigma at tt_1v20_27 (run on c60017f, whose cells this commit carries) and
+3.83 mV at ss_1v08_85 (run on 9533633, before the power-down switches),
+against 5.11 and 5.45 mV for the amplifier's previous cut, 17.8 mV for the
+first cut's half-scale replica and 1.5 mV in the budget. A common-mode
+amplifier with four times the input area and a zero resistor brought it to
+2.32 and 2.56 mV but stopped the converter decks on clock edges, so it was
+not kept (failure note 42). The same samples spread the DC gain from 9.27 to
+13.58 (1.44 sigma about 10.5 at tt_1v20_27), because the master's input
+offset falls on its 24.1 mV input; the gain lock holds the corners but not
+the population.
 
 The amplifier's three benches also ran at the crossings of the
 specification's ranges that are not corners (`make crossings`, schematic,
