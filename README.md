@@ -59,8 +59,10 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of the committed circuits (27.3 min on
-eight cores, SIGNOFF OPEN, every miss on the pending list). No block is
+of one `.ci/run` on a clean clone of ee8c92a, whose circuits are those of
+c60017f (27.6 min on eight cores, 80 tests passed, SIGNOFF OPEN with 17 of
+23 items passed, every miss on the pending list; the figures equal those of
+the run before it on 8a3f4aa). No block is
 drawn yet, and the error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
