@@ -5,7 +5,9 @@
 `timescale 1ns / 1ps
 
 module meadow_ctrl #(
-    parameter int N_WAKE = 14
+    parameter int N_WAKE   = 14,
+    parameter int N_FREEZE = 3,
+    parameter int N_FAST   = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,8 +16,14 @@ module meadow_ctrl #(
     input  logic [30:0] fine,
     output logic [7:0]  d,
     output logic        dv,
-    output logic        pd_analog
+    output logic        pd_analog,
+    output logic        lock_run,
+    output logic        lock_fine
 );
+
+    // The lock must reach its fine step before DV rises.
+    if (N_FREEZE < 1 || N_FAST < 0 || N_FREEZE + N_FAST >= N_WAKE)
+        $error("meadow_ctrl: need N_FREEZE >= 1, N_FAST >= 0 and N_FREEZE + N_FAST < N_WAKE");
 
     // Ones are counted rather than the thermometer edge decoded, so a bubble
     // costs one code at most.
@@ -77,11 +85,19 @@ module meadow_ctrl #(
             release_sync <= '0;
             wake_count   <= '0;
             dv           <= 1'b0;
+            lock_run     <= 1'b0;
+            lock_fine    <= 1'b0;
         end else begin
             release_sync <= {release_sync[0], 1'b1};
             if (release_sync[1] && wake_count != N_WAKE)
                 wake_count <= wake_count + 1'b1;
             dv <= release_sync[1] && wake_count >= N_WAKE - 1;
+
+            // Like DV, the lock controls rise at the fall that brings the
+            // count to their threshold, and hold through the tracking phase
+            // that follows.
+            lock_run  <= release_sync[1] && wake_count >= N_FREEZE - 1;
+            lock_fine <= release_sync[1] && wake_count >= N_FREEZE + N_FAST - 1;
         end
 
 endmodule
