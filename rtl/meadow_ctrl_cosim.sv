@@ -10,10 +10,12 @@
 // The Icarus bridge passes each port as one 32-bit word, so the 48 inputs
 // are split in two vectors, taken in declaration order and MSB first:
 // CLK is the first node of the instance's input list and F0 the last.
+// The outputs follow the same rule, D7 first and LOCKFINE last
+// (d[7:0], dv, pd_analog, lock_run, lock_fine).
 module meadow_ctrl_cosim (
     input  logic [16:0] control,
     input  logic [30:0] fine,
-    output logic [9:0]  outputs
+    output logic [11:0] outputs
 );
 
     meadow_ctrl core (
@@ -22,9 +24,11 @@ module meadow_ctrl_cosim (
         .pd        (control[14]),
         .coarse    (control[13:0]),
         .fine      (fine),
-        .d         (outputs[9:2]),
-        .dv        (outputs[1]),
-        .pd_analog (outputs[0])
+        .d         (outputs[11:4]),
+        .dv        (outputs[3]),
+        .pd_analog (outputs[2]),
+        .lock_run  (outputs[1]),
+        .lock_fine (outputs[0])
     );
 
 endmodule
