@@ -99,7 +99,7 @@ def top():
               f"{data_bits} DV", ""]
 
     lines += ["* logic"]
-    lines.append(f"xctrl CLK RST_N PD {coarse_bits} {fine_bits} {data_bits} DV PDA VDDD VSS meadow_ctrl_ds")
+    lines.append(f"xctrl CLK RST_N PD {coarse_bits} {fine_bits} {data_bits} DV PDA LOCKRUN LOCKFINE VDDD VSS meadow_ctrl_ds")
     lines.append("")
 
     lines += ["* phases"]
