@@ -6,8 +6,10 @@
 
 module tb_meadow_ctrl;
 
-    localparam int N_WAKE = 14;
-    localparam int SEED   = 20260317;
+    localparam int N_WAKE   = 14;
+    localparam int N_FREEZE = 3;
+    localparam int N_FAST   = 8;
+    localparam int SEED     = 20260317;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -17,6 +19,8 @@ module tb_meadow_ctrl;
     logic [7:0]  d;
     logic        dv;
     logic        pd_analog;
+    logic        lock_run;
+    logic        lock_fine;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -24,9 +28,9 @@ module tb_meadow_ctrl;
     bit checking = 1'b0;
     int seed = SEED;
 
-    meadow_ctrl #(.N_WAKE(N_WAKE)) dut (
+    meadow_ctrl #(.N_WAKE(N_WAKE), .N_FREEZE(N_FREEZE), .N_FAST(N_FAST)) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .coarse(coarse), .fine(fine),
-        .d(d), .dv(dv), .pd_analog(pd_analog)
+        .d(d), .dv(dv), .pd_analog(pd_analog), .lock_run(lock_run), .lock_fine(lock_fine)
     );
 
     // ----------------------------------------------------------------------
@@ -41,6 +45,8 @@ module tb_meadow_ctrl;
     int model_d = 0;
     int model_falls = 0;
     bit model_dv;
+    bit model_lock_run;
+    bit model_lock_fine;
 
     function automatic int ones(input logic [30:0] bits);
         int count = 0;
@@ -63,12 +69,15 @@ module tb_meadow_ctrl;
         end
 
     // Falls counted since the release: two for the synchroniser, then
-    // N_WAKE for the counter.
+    // N_WAKE for the counter. The lock controls rise on the way, at the
+    // falls that bring the count to N_FREEZE and to N_FREEZE + N_FAST.
     always @(negedge clk or posedge pd or negedge rst_n)
         if (!rst_n || pd)           model_falls = 0;
         else if (model_falls < 1000) model_falls++;
 
-    assign model_dv = rst_n && !pd && model_falls >= N_WAKE + 2;
+    assign model_dv        = rst_n && !pd && model_falls >= N_WAKE + 2;
+    assign model_lock_run  = rst_n && !pd && model_falls >= N_FREEZE + 2;
+    assign model_lock_fine = rst_n && !pd && model_falls >= N_FREEZE + N_FAST + 2;
 
     // ----------------------------------------------------------------------
     // Checks
@@ -81,12 +90,17 @@ module tb_meadow_ctrl;
             if (d[i] !== 1'b0 && d[i] !== 1'b1) unknown_outputs++;
         if (dv !== 1'b0 && dv !== 1'b1) unknown_outputs++;
         if (pd_analog !== 1'b0 && pd_analog !== 1'b1) unknown_outputs++;
+        if (lock_run !== 1'b0 && lock_run !== 1'b1) unknown_outputs++;
+        if (lock_fine !== 1'b0 && lock_fine !== 1'b1) unknown_outputs++;
 
-        if (d !== 8'(model_d) || dv !== model_dv || pd_analog !== pd) begin
+        if (d !== 8'(model_d) || dv !== model_dv || pd_analog !== pd ||
+            lock_run !== model_lock_run || lock_fine !== model_lock_fine) begin
             failures++;
             if (failures <= 20)
-                $display("%0t %s: d=%0d dv=%b pd_analog=%b, expected d=%0d dv=%b pd_analog=%b",
-                         $time, where, d, dv, pd_analog, model_d, model_dv, pd);
+                $display({"%0t %s: d=%0d dv=%b pd_analog=%b lock=%b%b, ",
+                          "expected d=%0d dv=%b pd_analog=%b lock=%b%b"},
+                         $time, where, d, dv, pd_analog, lock_run, lock_fine,
+                         model_d, model_dv, pd, model_lock_run, model_lock_fine);
         end
     endtask
 
@@ -119,8 +133,8 @@ module tb_meadow_ctrl;
         else                  fine = thermometer($urandom_range(31), 31);
     endtask
 
-    // One half period: the edge, a check after it, new comparator outputs
-    // and, if asked, a PD or reset event at a given offset.
+    // One half period: the edge, checks after it and at its end, new
+    // comparator outputs and, if asked, a PD or reset event at a given offset.
     task automatic half(input logic level, input real event_at = -1.0,
                         input int what = 0, input logic value = 1'b0);
         clk = level;
@@ -130,6 +144,7 @@ module tb_meadow_ctrl;
                 #2 check(level ? "rise" : "fall");
                 #1 if (level) drive_fine(); else drive_coarse();
             end
+            #24.5 check(level ? "end of high" : "end of low");
             if (event_at >= 0.0) begin
                 #(event_at);
                 if (what == 0) pd = value; else rst_n = value;
@@ -149,6 +164,69 @@ module tb_meadow_ctrl;
         repeat (int'(length / 5.0)) begin
             #5 check("stopped");
         end
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Lock schedule
+    // ----------------------------------------------------------------------
+
+    // Known answers, in falls after the release, independent of the model
+    localparam int RUN_FALL  = 5;
+    localparam int FINE_FALL = 13;
+    localparam int DV_FALL   = 16;
+
+    task automatic schedule_miss(input string name, input string what, input int seen,
+                                 input int expected);
+        failures++;
+        $display("%0t %s: %s first high at fall %0d, expected %0d",
+                 $time, name, what, seen, expected);
+    endtask
+
+    // Enters with PD high and the next half period high, releases PD at
+    // release_at into that half or into the low half after it, then walks
+    // 20 falls. Each output is read at the end of the low phase after a
+    // fall and again at the end of the tracking phase that follows.
+    task automatic lock_schedule(input string name, input bit in_low, input real release_at);
+        int seen_run = 0, seen_fine = 0, seen_dv = 0;
+        logic [2:0] after_fall;
+
+        if (in_low) begin
+            half(1'b1);
+            half(1'b0, release_at, 0, 1'b0);
+            half(1'b1);
+        end else
+            half(1'b1, release_at, 0, 1'b0);
+        if (pd !== 1'b0) begin
+            failures++;
+            $display("%0t %s: PD still high after the release", $time, name);
+        end
+
+        for (int fall = 1; fall <= 20; fall++) begin
+            half(1'b0);
+            after_fall = {lock_run, lock_fine, dv};
+            if (lock_run === 1'b1 && seen_run == 0) seen_run = fall;
+            if (lock_fine === 1'b1 && seen_fine == 0) seen_fine = fall;
+            if (dv === 1'b1 && seen_dv == 0) seen_dv = fall;
+            if ((seen_run != 0 && lock_run !== 1'b1) || (seen_fine != 0 && lock_fine !== 1'b1)) begin
+                failures++;
+                $display("%0t %s: a lock control fell at fall %0d", $time, name, fall);
+            end
+            if (lock_fine === 1'b1 && lock_run !== 1'b1) begin
+                failures++;
+                $display("%0t %s: fine step without lock_run at fall %0d", $time, name, fall);
+            end
+
+            half(1'b1);
+            if ({lock_run, lock_fine, dv} !== after_fall) begin
+                failures++;
+                $display("%0t %s: outputs moved in the tracking phase after fall %0d",
+                         $time, name, fall);
+            end
+        end
+
+        if (seen_run != RUN_FALL)   schedule_miss(name, "lock_run", seen_run, RUN_FALL);
+        if (seen_fine != FINE_FALL) schedule_miss(name, "lock_fine", seen_fine, FINE_FALL);
+        if (seen_dv != DV_FALL)     schedule_miss(name, "dv", seen_dv, DV_FALL);
     endtask
 
     initial begin
@@ -247,6 +325,35 @@ module tb_meadow_ctrl;
         half(1'b1, 17.0, 1, 1'b0);
         half(1'b0, 11.0, 1, 1'b1);
         cycles(25);
+
+        // lock schedule after releases in each phase, near and far from a fall
+        half(1'b1, 6.0, 0, 1'b1);
+        half(1'b0);
+        lock_schedule("release mid high", 1'b0, 12.0);
+        half(1'b0, 3.0, 0, 1'b1);
+        lock_schedule("release late high", 1'b0, 24.8);
+        half(1'b0, 3.0, 0, 1'b1);
+        lock_schedule("release mid low", 1'b1, 12.0);
+        half(1'b0, 3.0, 0, 1'b1);
+        lock_schedule("release just after a fall", 1'b1, 0.2);
+
+        // PD pulses in the tracking phase just before lock_run and lock_fine
+        // would rise, each followed by a schedule from the new release
+        half(1'b0, 3.0, 0, 1'b1);
+        half(1'b1, 12.0, 0, 1'b0);
+        half(1'b0);
+        cycles(RUN_FALL - 2);
+        half(1'b1, 8.0, 0, 1'b1);
+        half(1'b0);
+        lock_schedule("restart before lock_run", 1'b0, 12.0);
+        half(1'b0, 3.0, 0, 1'b1);
+        half(1'b1, 12.0, 0, 1'b0);
+        half(1'b0);
+        cycles(FINE_FALL - 2);
+        half(1'b1, 8.0, 0, 1'b1);
+        half(1'b0);
+        lock_schedule("restart before lock_fine", 1'b0, 12.0);
+        cycles(5);
 
         // long random stream with random PD activity
         repeat (400) begin
