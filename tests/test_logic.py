@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from meadow import measure
 
@@ -21,6 +22,18 @@ PAIRS = [(0, 0), (14, 31), (7, 16), (3, 5), (12, 0), (1, 31), (9, 22), (14, 0)]
 CONVERSIONS = 40
 VDD = 1.2
 
+# CLK falls from the release to the first high level: synchroniser, then
+# N_FREEZE, N_FREEZE + N_FAST and N_WAKE counts
+RUN_FALL = 5
+FINE_FALL = 13
+DV_FALL = 16
+COLUMNS = [f"v(d{k})" for k in range(7, -1, -1)] + ["v(dv)", "v(pda)", "v(pd)", "v(lockrun)",
+                                                     "v(lockfine)", "v(clk)"]
+
+
+# ------------------------------------------------------------------------------
+# Icarus testbench
+# ------------------------------------------------------------------------------
 
 def test_logic_bench_passes(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -28,6 +41,79 @@ def test_logic_bench_passes(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.split("\n")[:2] == ["failures = 0", "unknown_outputs = 0"]
+
+
+# Each fault moves one lock control by one fall; the testbench must see it.
+FAULTS = {
+    "freeze one count short": ("wake_count >= N_FREEZE - 1;", "wake_count >= N_FREEZE - 2;",
+                               "lock_run first high at fall 4, expected 5"),
+    "freeze one count long": ("wake_count >= N_FREEZE - 1;", "wake_count >= N_FREEZE;",
+                              "lock_run first high at fall 6, expected 5"),
+    "fine step one count early": ("wake_count >= N_FREEZE + N_FAST - 1;",
+                                  "wake_count >= N_FREEZE + N_FAST - 2;",
+                                  "lock_fine first high at fall 12, expected 13"),
+}
+
+
+@pytest.mark.parametrize("fault", list(FAULTS))
+def test_logic_bench_catches_lock_fault(tmp_path, fault):
+    original, planted, message = FAULTS[fault]
+    source = (ROOT / "rtl" / "meadow_ctrl.sv").read_text()
+    assert source.count(original) == 1, f"'{original}' is not in meadow_ctrl.sv once"
+    (tmp_path / "meadow_ctrl.sv").write_text(source.replace(original, planted))
+
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "meadow_ctrl.sv"),
+                    str(ROOT / "rtl" / "tb_meadow_ctrl.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    failures = [line for line in result.stdout.splitlines() if line.startswith("failures = ")]
+    assert len(failures) == 1 and int(failures[0].split()[-1]) > 0, result.stdout[-2000:]
+    assert message in result.stdout
+
+
+@pytest.mark.parametrize("setting", ["N_FAST=11", "N_FREEZE=0", "N_WAKE=11"])
+def test_static_check_refuses_late_fine_step(tmp_path, setting):
+    result = subprocess.run(["iverilog", "-g2012", "-s", "meadow_ctrl", f"-Pmeadow_ctrl.{setting}",
+                             "-o", str(tmp_path / "ctrl.vvp"), str(ROOT / "rtl" / "meadow_ctrl.sv")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "N_FREEZE + N_FAST < N_WAKE" in result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Co-simulation
+# ------------------------------------------------------------------------------
+
+def waves(names, data):
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)} in the co-simulation output")
+    return {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+def crossings(times, wave, rising):
+    high = wave > VDD / 2
+    change = np.diff(high.astype(int))
+    return times[1:][change == (1 if rising else -1)]
+
+
+def falls_between(clock_falls, start, end):
+    return int(np.count_nonzero((clock_falls > start) & (clock_falls <= end)))
+
+
+def test_waves_refuse_a_missing_column():
+    names = ["time"] + [name for name in COLUMNS if name != "v(lockfine)"]
+    with pytest.raises(ValueError, match="lockfine"):
+        waves(names, np.zeros((3, len(names))))
+
+
+def test_falls_between_counts_known_edges():
+    clock_falls = 25e-9 + 50e-9 * np.arange(10)
+    assert falls_between(clock_falls, 10e-9, 226e-9) == 5
+    assert falls_between(clock_falls, 10e-9, 224e-9) == 4
+    assert falls_between(clock_falls, 26e-9, 226e-9) == 4
 
 
 def run_cosim(folder):
@@ -58,11 +144,11 @@ def run_cosim(folder):
 
 def test_cosim_codes_and_wake(tmp_path):
     names, data = run_cosim(tmp_path)
-    column = {name: index for index, name in enumerate(names)}
+    wave = waves(names, data)
     times = data[:, 0]
-    bits = [data[:, column[f"v(d{k})"]] for k in range(7, -1, -1)]
-    dv = data[:, column["v(dv)"]]
-    pda = data[:, column["v(pda)"]]
+    bits = [wave[f"v(d{k})"] for k in range(7, -1, -1)]
+    dv = wave["v(dv)"]
+    pda = wave["v(pda)"]
 
     # code n leaves its register at the fall two periods after sampling
     expected = np.array([16 * c + f for c, f in (PAIRS[n % 8] for n in range(CONVERSIONS))])
@@ -86,3 +172,24 @@ def test_cosim_codes_and_wake(tmp_path):
     # PDA follows the pin with no clock
     for time, level in [(150e-9, 1), (220e-9, 0), (1250e-9, 1), (1400e-9, 0)]:
         assert (np.interp(time, times, pda) > VDD / 2) == level
+
+    # Lock controls after each release, counted in CLK falls like DV: low
+    # through the freeze, lock_run at the fall that ends it, lock_fine eight
+    # falls later, both dropped by the PD pulse
+    clock_falls = crossings(times, wave["v(clk)"], rising=False)
+    releases = crossings(times, wave["v(pd)"], rising=False)
+    assert len(clock_falls) == 44
+    assert len(releases) == 2 and 210.0e-9 < releases[0] < 210.2e-9
+    for name, fall in (("v(lockrun)", RUN_FALL), ("v(lockfine)", FINE_FALL), ("v(dv)", DV_FALL)):
+        rises = crossings(times, wave[name], rising=True)
+        drops = crossings(times, wave[name], rising=False)
+        assert len(rises) == 2 and len(drops) == 1, name
+        assert wave[name][0] < VDD / 2, name
+        for release, rise in zip(releases, rises):
+            assert falls_between(clock_falls, release, rise) == fall, name
+            last_fall = clock_falls[clock_falls <= rise].max()
+            assert 0 < rise - last_fall < 2.5e-9, name
+        assert 1210.0e-9 < drops[0] < 1212.5e-9, name
+
+    assert 425.0e-9 < crossings(times, wave["v(lockrun)"], rising=True)[0] < 427.5e-9
+    assert 825.0e-9 < crossings(times, wave["v(lockfine)"], rising=True)[0] < 827.5e-9

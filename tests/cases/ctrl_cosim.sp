@@ -1,4 +1,4 @@
-* ctrl_cosim.sp: meadow_ctrl_ds codes, wake and power-down from sources
+* ctrl_cosim.sp: meadow_ctrl_ds codes, wake, lock controls and power-down from sources
 
 * ==============================================================================
 * ctrl_cosim.sp   co-simulated control logic driven by sources
@@ -377,18 +377,20 @@ vf0 F0 0 PWL( 0n 0 103n 0 103.2n {vdd} 253n {vdd} 253.2n 0 303n 0
 xctrl CLK RST_N PD C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0
 + F30 F29 F28 F27 F26 F25 F24 F23 F22 F21 F20 F19 F18 F17 F16 F15 F14 F13
 + F12 F11 F10 F9 F8 F7 F6 F5 F4 F3 F2 F1 F0 D7 D6 D5 D4 D3 D2 D1 D0 DV PDA
-+ VDDD VSS meadow_ctrl_ds
++ LOCKRUN LOCKFINE VDDD VSS meadow_ctrl_ds
 
-cd7  D7  0 10f
-cd6  D6  0 10f
-cd5  D5  0 10f
-cd4  D4  0 10f
-cd3  D3  0 10f
-cd2  D2  0 10f
-cd1  D1  0 10f
-cd0  D0  0 10f
-cdv  DV  0 10f
-cpda PDA 0 10f
+cd7       D7       0 10f
+cd6       D6       0 10f
+cd5       D5       0 10f
+cd4       D4       0 10f
+cd3       D3       0 10f
+cd2       D2       0 10f
+cd1       D1       0 10f
+cd0       D0       0 10f
+cdv       DV       0 10f
+cpda      PDA      0 10f
+clockrun  LOCKRUN  0 10f
+clockfine LOCKFINE 0 10f
 
 .options reltol=1e-4 method=gear
 
@@ -399,6 +401,7 @@ tran 100p 2200n
 set wr_singlescale
 set wr_vecnames
 wrdata $OUT v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) v(pda) v(pd)
++ v(lockrun) v(lockfine) v(clk)
 .endc
 
 .end
