@@ -74,7 +74,7 @@ def test_logic_bench_catches_lock_fault(tmp_path, fault):
 
 
 @pytest.mark.parametrize("setting", ["N_FAST=11", "N_FREEZE=0", "N_WAKE=11"])
-def test_static_check_refuses_late_fine_step(tmp_path, setting):
+def test_static_check_refuses_bad_schedule(tmp_path, setting):
     result = subprocess.run(["iverilog", "-g2012", "-s", "meadow_ctrl", f"-Pmeadow_ctrl.{setting}",
                              "-o", str(tmp_path / "ctrl.vvp"), str(ROOT / "rtl" / "meadow_ctrl.sv")],
                             capture_output=True, text=True, timeout=120)
@@ -107,6 +107,13 @@ def test_waves_refuse_a_missing_column():
     names = ["time"] + [name for name in COLUMNS if name != "v(lockfine)"]
     with pytest.raises(ValueError, match="lockfine"):
         waves(names, np.zeros((3, len(names))))
+
+
+def test_crossings_find_known_edges():
+    times = np.arange(8.0)
+    wave = np.array([0, 0, VDD, VDD, 0, VDD, 0, 0])
+    assert list(crossings(times, wave, rising=True)) == [2.0, 5.0]
+    assert list(crossings(times, wave, rising=False)) == [4.0, 6.0]
 
 
 def test_falls_between_counts_known_edges():
