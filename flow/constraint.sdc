@@ -29,8 +29,8 @@ set_input_delay -clock clk -min 0.2 [get_ports {fine[*]}]
 set_input_delay -clock clk -max 5.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.5 [get_ports rst_n]
 
-set_output_delay -clock clk -max 5.0 [get_ports {d[*] dv}]
-set_output_delay -clock clk -min 0.0 [get_ports {d[*] dv}]
+set_output_delay -clock clk -max 5.0 [get_ports {d[*] dv lock_run lock_fine}]
+set_output_delay -clock clk -min 0.0 [get_ports {d[*] dv lock_run lock_fine}]
 
 # PD is asynchronous to CLK. Its clear of the wake state and its feedthrough
 # to pd_analog are bounded as plain delays, and the release is resynchronised,
