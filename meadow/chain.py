@@ -64,18 +64,42 @@ def read_codes(path):
     return read_times, codes, dv
 
 
+def read_traces(path, names):
+    """Named vectors of a chain record, with its time axis first."""
+    header, data = measure.read_wrdata(path)
+    column = {name.lower(): k for k, name in enumerate(header)}
+    missing = [name for name in ["time", *names] if name not in column]
+    if missing:
+        raise ValueError(f"{path}: missing vectors {missing}")
+    return [data[:, column[name]] for name in ["time", *names]]
+
+
 def read_pd_edges(path):
     """Times at which PD falls (releases) and rises, through half its swing."""
-    names, data = measure.read_wrdata(path)
-    column = {name.lower(): k for k, name in enumerate(names)}
-    if "v(pd)" not in column:
-        raise ValueError(f"{path}: missing vector v(pd)")
-    times, pd = data[:, column["time"]], data[:, column["v(pd)"]]
-    level = 0.5 * (pd.max() + pd.min())
-    high = pd > level
-    falls = times[np.nonzero(high[:-1] & ~high[1:])[0]]
-    rises = times[np.nonzero(~high[:-1] & high[1:])[0]]
+    times, pd = read_traces(path, ["v(pd)"])
+    rises, falls = measure.edges(times, pd, 0.5 * (pd.max() + pd.min()))
     return falls, rises
+
+
+def read_dv_rises(path):
+    """Times at which DV rises through half the clock's high level."""
+    times, clock, dv = read_traces(path, ["v(clk)", "v(dv)"])
+    rises, _ = measure.edges(times, dv, 0.5 * clock.max())
+    return rises
+
+
+# A DC source written by wrdata moves only in its last printed digit.
+STEADY = 0.1e-3
+
+
+def read_input(path):
+    """Differential input and reference of a DC record, in volts."""
+    _, inp, inn, refp, refn = read_traces(path, ["v(inps)", "v(inns)", "v(refps)", "v(refns)"])
+    vin, vref = inp - inn, refp - refn
+    for name, value in [("input", vin), ("reference", vref)]:
+        if np.ptp(value) > STEADY:
+            raise ValueError(f"{path}: {name} moves by {1e3 * np.ptp(value):.3f} mV")
+    return float(vin.mean()), float(vref.mean())
 
 
 # ------------------------------------------------------------------------------

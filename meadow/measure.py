@@ -191,11 +191,33 @@ def bus_codes(times, bits, sample_times, threshold):
     return codes
 
 
+def edges(times, signal, level):
+    """Rising and falling crossings of level, interpolated between points."""
+    times = np.asarray(times, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if times.ndim != 1 or times.shape != signal.shape or times.size < 2:
+        raise ValueError("times and signal must be one-dimensional and equal in length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(signal))):
+        raise ValueError("NaN or infinity in the waveform")
+    if np.any(np.diff(times) < 0.0):
+        raise ValueError("times must be non-decreasing")
+
+    def cross(index):
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        return times[index] + fraction * (times[index + 1] - times[index])
+
+    high = signal > level
+    rises = cross(np.nonzero(~high[:-1] & high[1:])[0])
+    falls = cross(np.nonzero(high[:-1] & ~high[1:])[0])
+    return rises, falls
+
+
 def wake_ns(times, codes, dv, release_time, settled_code, tolerance=1):
     """Wake-up time in ns from the release to DV high and codes settled.
 
     The later of the first DV and the last code more than tolerance from
-    settled_code counts.
+    settled_code counts. A DV glitch before the wake shortens this figure,
+    so the wake bench reads release_wake_ns instead.
     """
     times = np.asarray(times, dtype=float)
     codes = np.asarray(codes)
@@ -214,13 +236,58 @@ def wake_ns(times, codes, dv, release_time, settled_code, tolerance=1):
     return (ready - release_time) * 1e9
 
 
-def flagged_bad(codes, dv, settled_code, tolerance=1):
-    """Number of codes marked valid that lie more than tolerance from settled."""
+def ideal_code(vin, vref):
+    """Code that a differential input calls for, 128 + floor(vin / LSB).
+
+    1 LSB is 2 vref / 256. The coarse level cancels from 16 C + F as long
+    as the fine count stays within 0 to 31.
+    """
+    if not (math.isfinite(vin) and math.isfinite(vref)) or vref <= 0.0:
+        raise ValueError("input and reference must be finite, the reference positive")
+    code = 128 + math.floor(vin * 128.0 / vref)
+    if not 0 <= code <= 255:
+        raise ValueError(f"input of {vin:.4f} V lies outside the full scale of +/-{vref:.4f} V")
+    return code
+
+
+def release_wake_ns(times, codes, release, expected, dv_rise, tolerance=1):
+    """Wake-up time in ns of one release, from the codes read after it.
+
+    The later of the first read after the last DV rise and the read that
+    follows the last code more than tolerance from the expected code counts.
+    """
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes)
+    if times.ndim != 1 or times.shape != codes.shape or times.size == 0:
+        raise ValueError("times and codes must be one-dimensional, equal and not empty")
+    if not (np.all(np.isfinite(times)) and math.isfinite(dv_rise)):
+        raise ValueError("NaN or infinity in the read times")
+    if np.any(np.diff(times) <= 0.0):
+        raise ValueError("read times must increase")
+    if dv_rise < release:
+        raise ValueError("DV rise lies before the release")
+
+    after = np.nonzero(times >= dv_rise)[0]
+    if after.size == 0:
+        raise ValueError("no code is read after the last DV rise")
+    ready = times[after[0]]
+
+    wrong = np.nonzero(np.abs(codes.astype(np.int64) - expected) > tolerance)[0]
+    if wrong.size:
+        if wrong[-1] == codes.size - 1:
+            raise ValueError(f"last code {codes[-1]} lies more than {tolerance} LSB "
+                             f"from {expected}")
+        ready = max(ready, times[wrong[-1] + 1])
+    return (ready - release) * 1e9
+
+
+def flagged_bad(codes, dv, expected, tolerance=1):
+    """Number of codes marked valid that lie more than tolerance from expected."""
     codes = np.asarray(codes)
     dv = np.asarray(dv, dtype=bool)
     if codes.shape != dv.shape:
         raise ValueError("codes and dv must be equal in length")
-    wrong = np.abs(codes.astype(np.int64) - settled_code) > tolerance
+    wrong = np.abs(codes.astype(np.int64) - expected) > tolerance
     return int(np.count_nonzero(wrong & dv))
 
 

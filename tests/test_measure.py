@@ -215,6 +215,70 @@ def test_flagged_bad_counts_only_valid_codes():
         measure.flagged_bad([1, 2], [1], 1)
 
 
+def test_edges_interpolated_and_ordered():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    signal = np.array([0.0, 0.0, 1.2, 1.2, 0.3, 0.0])
+    rises, falls = measure.edges(times, signal, 0.6)
+    assert rises == pytest.approx([1.5])
+    assert falls == pytest.approx([3.0 + 0.6 / 0.9])
+    rises, falls = measure.edges(times, 1.2 - signal, 0.6)
+    assert falls == pytest.approx([1.5])
+    assert rises == pytest.approx([3.0 + 0.6 / 0.9])
+    with pytest.raises(ValueError):
+        measure.edges(times, signal[:-1], 0.6)
+    with pytest.raises(ValueError):
+        measure.edges(times[::-1], signal, 0.6)
+
+
+def test_ideal_code_of_known_inputs():
+    lsb = 1.0 / 256
+    assert measure.ideal_code(124.5 * lsb, 0.5) == 252
+    assert measure.ideal_code(-124.5 * lsb, 0.5) == 3
+    assert measure.ideal_code(-123.5 * lsb, 0.5) == 4
+    assert measure.ideal_code(0.5 * lsb, 0.5) == 128
+    assert measure.ideal_code(-0.5 * lsb, 0.5) == 127
+    # half the reference doubles the code step
+    assert measure.ideal_code(0.2, 0.5) == 179
+    assert measure.ideal_code(0.2, 0.25) == 230
+    for vin, vref in [(0.5, 0.5), (-0.51, 0.5), (0.1, 0.0), (math.nan, 0.5)]:
+        with pytest.raises(ValueError):
+            measure.ideal_code(vin, vref)
+
+
+def test_release_wake_takes_later_of_dv_and_next_right_code():
+    times = 100e-9 + np.arange(10) * 50e-9
+    release = 20e-9
+
+    # codes right before DV: the first read after the DV rise
+    codes = [0, 0, 90, 100, 100, 100, 100, 100, 100, 100]
+    assert measure.release_wake_ns(times, codes, release, 100, 378e-9) == pytest.approx(380)
+    assert measure.release_wake_ns(times, codes, release, 100, 350e-9) == pytest.approx(330)
+
+    # a wrong code after DV: the read that follows it
+    codes = [0, 0, 90, 100, 100, 100, 100, 97, 100, 100]
+    assert measure.release_wake_ns(times, codes, release, 100, 350e-9) == pytest.approx(480)
+
+    # within tolerance counts as right, on either side
+    codes = [0, 0, 90, 100, 100, 100, 100, 101, 99, 100]
+    assert measure.release_wake_ns(times, codes, release, 100, 350e-9) == pytest.approx(330)
+    assert measure.release_wake_ns(times, codes, release, 100, 350e-9,
+                                   tolerance=0) == pytest.approx(530)
+
+
+def test_release_wake_rejects_unsettled_and_bad_input():
+    times = np.arange(4) * 50e-9
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times, [5, 5, 5, 8], 0.0, 5, 10e-9)
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times, [5, 5, 5, 5], 0.0, 5, 200e-9)
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times, [5, 5, 5, 5], 60e-9, 5, 10e-9)
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times, [5, 5, 5], 0.0, 5, 10e-9)
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times[::-1], [5, 5, 5, 5], 0.0, 5, 10e-9)
+
+
 def test_worst_both_orders():
     assert measure.worst([1.0, -3.0, 2.0]) == 2.0
     assert measure.worst([2.0, -3.0, 1.0]) == 2.0
