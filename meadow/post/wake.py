@@ -1,47 +1,83 @@
 # ==============================================================================
-# wake.py   wake-up time of the wake bench
+# wake.py   wake-up time and flagged codes of the wake bench
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meadow import chain, measure
 
-RELEASES = 2
-SETTLED_CODES = 4
+FILE      = "wake.dat"
+RELEASES  = 2
+SETTLED   = 4     # codes that close each release
+TOLERANCE = 1     # LSB
 
 
-def wake(times, codes, dv, release, end):
-    """Wake time, flagged codes off and settled code of one release."""
-    inside = (times > release) & (times < end)
+# ------------------------------------------------------------------------------
+# One release
+# ------------------------------------------------------------------------------
+
+def release(times, codes, dv, dv_rises, start, end, expected):
+    """Wake time, settled code and flagged codes of the release at start."""
+    label = f"release at {start * 1e9:.1f} ns"
+    inside = (times > start) & (times < end)
     times, codes, dv = times[inside], codes[inside], dv[inside]
-    if codes.size <= SETTLED_CODES or not dv[-SETTLED_CODES:].all():
-        raise SystemExit(f"release at {release * 1e9:.1f} ns: DV is not high over the last "
-                         f"{SETTLED_CODES} codes before {end * 1e9:.1f} ns")
-    settled = int(np.median(codes[-SETTLED_CODES:]))
-    return (measure.wake_ns(times, codes, dv, release, settled),
-            measure.flagged_bad(codes, dv, settled), settled)
+    if codes.size <= SETTLED:
+        raise ValueError(f"{label}: {codes.size} codes before {end * 1e9:.1f} ns")
+
+    last = codes[-SETTLED:]
+    if not dv[-SETTLED:].all():
+        raise ValueError(f"{label}: DV is low among the last {SETTLED} codes")
+    if np.any(np.abs(last - expected) > TOLERANCE):
+        raise ValueError(f"{label}: last codes {' '.join(map(str, last))} never come "
+                         f"within {TOLERANCE} LSB of code {expected}")
+
+    rises = dv_rises[(dv_rises > start) & (dv_rises < end)]
+    if rises.size == 0:
+        raise ValueError(f"{label}: DV never rises")
+
+    wake = measure.release_wake_ns(times, codes, start, expected, rises[-1], TOLERANCE)
+    values, counts = np.unique(last, return_counts=True)
+    settled = int(values[np.argmax(counts)])
+    return wake, settled, measure.flagged_bad(codes, dv, expected, TOLERANCE)
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.dat"
-    releases, entries = chain.read_pd_edges(path)
-    if releases.size != RELEASES:
-        raise SystemExit(f"{path}: expected {RELEASES} PD releases, found {releases.size}")
-    times, codes, dv = chain.read_codes(path)
-    ends = [entries[entries > release].min() if (entries > release).any() else np.inf
-            for release in releases]
-    results = [wake(times, codes, dv, release, end) for release, end in zip(releases, ends)]
-    for release, (time_ns, bad, settled) in zip(releases, results):
-        print(f"release at {release * 1e9:.1f} ns: wake {time_ns:.1f} ns, "
-              f"settled code {settled}, {bad} flagged codes off")
-    print(f"wake_ns = {measure.worst([r[0] for r in results], 'max'):.1f}")
-    print(f"flagged_codes = {sum(r[1] for r in results)}")
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    try:
+        path = measure.record_path(argv, FILE)
+        releases, entries = chain.read_pd_edges(path)
+        if releases.size != RELEASES:
+            raise ValueError(f"{path}: {releases.size} PD releases, expected {RELEASES}")
+        vin, vref = chain.read_input(path)
+        expected = measure.ideal_code(vin, vref)
+        times, codes, dv = chain.read_codes(path)
+        dv_rises = chain.read_dv_rises(path)
+
+        results, downs = [], []
+        for start in releases:
+            before = entries[entries < start]
+            downs.append(start - (before.max() if before.size else 0.0))
+            after = entries[entries > start]
+            end = after.min() if after.size else np.inf
+            results.append(release(times, codes, dv, dv_rises, start, end, expected))
+    except ValueError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 1
+
+    print(f"input {1e3 * vin:.3f} mV, 1 LSB {1e3 * vref / 128:.4f} mV, expected code {expected}")
+    for start, down, (wake, settled, flagged) in zip(releases, downs, results):
+        print(f"release at {start * 1e9:.1f} ns after {down * 1e9:.1f} ns of power-down: "
+              f"wake {wake:.1f} ns, settled code {settled}, expected code {expected}, "
+              f"{flagged} flagged codes")
+    print(f"wake_ns = {measure.worst([result[0] for result in results], 'max'):.1f}")
+    print(f"flagged_codes = {sum(result[2] for result in results)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
