@@ -88,7 +88,8 @@ def read_dv_rises(path):
     return rises
 
 
-# A DC source written by wrdata moves only in its last printed digit.
+# The input and references are DC sources, so a record in which either
+# moves by more than 0.03 LSB is refused.
 STEADY = 0.1e-3
 
 

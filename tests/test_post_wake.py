@@ -145,11 +145,17 @@ def test_known_answer(record, capsys):
     assert status == 0
     lines = release_lines(out)
     assert len(lines) == 2
-    assert "release at 183.0 ns after 183.0 ns of power-down: wake 772.0 ns" in lines[0]
+    assert "release at 183.0 ns from the power-down the record starts in: wake 772.0 ns" \
+        in lines[0]
     assert "release at 1537.0 ns after 92.0 ns of power-down: wake 818.0 ns" in lines[1]
     for line in lines:
         assert "settled code 252, expected code 252, 0 flagged codes" in line
     assert "expected code 252" in out.splitlines()[0]
+    codes = [line for line in out.splitlines() if line.startswith("codes:")]
+    assert len(codes) == 2
+    # 25 reads each, the first 22 and 18 ns after the releases
+    assert codes[0].split()[1:] == ["0"] * 8 + ["252"] * 17
+    assert codes[1].split()[1:] == ["0"] * 9 + ["252"] * 16
     assert figure(out, "wake_ns") == pytest.approx(818.0, abs=0.05)
     assert figure(out, "flagged_codes") == 0
 

@@ -19,12 +19,12 @@ TOLERANCE = 1     # LSB
 # ------------------------------------------------------------------------------
 
 def release(times, codes, dv, dv_rises, start, end, expected):
-    """Wake time, settled code and flagged codes of the release at start."""
+    """Wake time, settled code, flagged codes and codes of the release at start."""
     label = f"release at {start * 1e9:.1f} ns"
     inside = (times > start) & (times < end)
     times, codes, dv = times[inside], codes[inside], dv[inside]
     if codes.size <= SETTLED:
-        raise ValueError(f"{label}: {codes.size} codes before {end * 1e9:.1f} ns")
+        raise ValueError(f"{label}: {codes.size} codes, at least {SETTLED + 1} needed")
 
     last = codes[-SETTLED:]
     if not dv[-SETTLED:].all():
@@ -40,7 +40,7 @@ def release(times, codes, dv, dv_rises, start, end, expected):
     wake = measure.release_wake_ns(times, codes, start, expected, rises[-1], TOLERANCE)
     values, counts = np.unique(last, return_counts=True)
     settled = int(values[np.argmax(counts)])
-    return wake, settled, measure.flagged_bad(codes, dv, expected, TOLERANCE)
+    return wake, settled, measure.flagged_bad(codes, dv, expected, TOLERANCE), codes
 
 
 # ------------------------------------------------------------------------------
@@ -58,10 +58,8 @@ def main(argv):
         times, codes, dv = chain.read_codes(path)
         dv_rises = chain.read_dv_rises(path)
 
-        results, downs = [], []
+        results = []
         for start in releases:
-            before = entries[entries < start]
-            downs.append(start - (before.max() if before.size else 0.0))
             after = entries[entries > start]
             end = after.min() if after.size else np.inf
             results.append(release(times, codes, dv, dv_rises, start, end, expected))
@@ -70,10 +68,15 @@ def main(argv):
         return 1
 
     print(f"input {1e3 * vin:.3f} mV, 1 LSB {1e3 * vref / 128:.4f} mV, expected code {expected}")
-    for start, down, (wake, settled, flagged) in zip(releases, downs, results):
-        print(f"release at {start * 1e9:.1f} ns after {down * 1e9:.1f} ns of power-down: "
-              f"wake {wake:.1f} ns, settled code {settled}, expected code {expected}, "
-              f"{flagged} flagged codes")
+    for start, (wake, settled, flagged, codes) in zip(releases, results):
+        before = entries[entries < start]
+        if before.size:
+            down = f"after {(start - before.max()) * 1e9:.1f} ns of power-down"
+        else:
+            down = "from the power-down the record starts in"
+        print("codes: " + " ".join(str(code) for code in codes))
+        print(f"release at {start * 1e9:.1f} ns {down}: wake {wake:.1f} ns, "
+              f"settled code {settled}, expected code {expected}, {flagged} flagged codes")
     print(f"wake_ns = {measure.worst([result[0] for result in results], 'max'):.1f}")
     print(f"flagged_codes = {sum(result[2] for result in results)}")
     return 0
