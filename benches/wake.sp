@@ -1,31 +1,50 @@
-wake: power-down release to settled codes and DV, two release phases
+wake: power-down releases to settled codes and DV at a 12 LSB residue
 * ============================================================================
-* wake.sp              wake-up from power-down, two release phases
+* wake.sp              wake-up from long and short power-down
 * ============================================================================
-* One transient holds both releases, because the co-simulated logic cannot
-* be started twice in one ngspice run. The first release is 2 ns before the
-* CLK fall that clocks the synchroniser, the second 2 ns after a fall, each
-* from a power-down entered while converting.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/chain.inc
 
-* DC input 4.5 LSB above the coarse level of C = 8 (code 148), 13.7 mV
-* below the next coarse threshold, so the amplifier carries 140 mV
-.param vin = {2 * 0.5 / 16 + 4.5 * 1 / 256}
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+* Centre of code 252, on the outermost coarse level (C = 14). The residue is
+* 12.5 LSB, ideally 391 mV at the amplifier output, so a stage gain 4% off
+* moves the code by one and 12% off by two.
+.param code = 252
+.param vin  = {(code - 127.5) * 2 * (vrefp - vrefn) / 256}
+.csparam code = {code}
+
 vinp INPS 0 {vcm + vin / 2}
 vinn INNS 0 {vcm - vin / 2}
 
-* Converting until 320 ns, then power-down until 783 ns and again from 2020
-* to 2087 ns. The operating point still fails at ss_1v08_0.
-vpds PDL 0 pwl(0 0 320n 0 321n {vdd} 783n {vdd} 783.2n 0 2020n 0 2021n {vdd} 2087n {vdd} 2087.2n 0)
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* Both releases lie in one transient, because the co-simulated logic cannot
+* be restarted within one ngspice run. The deck starts in power-down and
+* releases 2 ns before the CLK fall at 185 ns. It powers down again at
+* 1445 ns, in a residue phase, and releases 2 ns after the fall at 1535 ns.
+* Each release converts for about 1.24 us, which leaves four codes after a
+* wake of up to 1070 ns.
+vpds PDL 0 pwl(0 {vdd} 183n {vdd} 183.2n 0 1445n 0 1445.2n {vdd} 1537n {vdd} 1537.2n 0)
 rpds PDL PDS 1
 
+* Integrator of the gain lock at a rail, as after a long power-down. A
+* vlk_start above the supply starts it at VDDA, so 1.32 covers every corner.
+.param vlk_start = 0
+.ic v(xadc.vlk)={min(vlk_start, vdd)}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
-tran 250p 3400n
-wrdata wake.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)
+echo "expected_code = $&code"
+save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) v(inps) v(inns) v(refps) v(refns) v(xadc.vlk)
+tran 250p 2770n
+wrdata wake.dat v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) v(inps) v(inns) v(refps) v(refns) v(xadc.vlk)
 .endc
 .end
