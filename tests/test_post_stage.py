@@ -23,9 +23,14 @@ STEP     = 2 * (0.85 - 0.35) / 32
 READS    = stage_gain.FIRST_READ + stage_gain.PERIOD * np.arange(stage_gain.LEVELS.size)
 
 
-def run_post(directory, argv=()):
+def run_post(directory, argv=(), **overrides):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT,
                        SIGNOFF_VDD="1.2", SIGNOFF_VREFP="0.85", SIGNOFF_VREFN="0.35")
+    for name, value in overrides.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
     return subprocess.run([sys.executable, "-m", "meadow.post.stage_gain", *argv], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -42,11 +47,12 @@ def figure(output, name):
 # Synthetic record
 # ------------------------------------------------------------------------------
 
-def write_record(path, gain=GAIN, tau=TAU, start=None, linear=()):
+def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None):
     """Residue phases that settle as exponentials from start toward the
     final value, or rise in a straight line on the levels in linear.
 
     start holds the output at the beginning of each phase, zero if None.
+    common holds the output common mode of each conversion, 0.65 V if None.
     """
     rng = np.random.default_rng(11)
     steps = rng.uniform(0.05e-9, 0.25e-9, 4000)
@@ -57,6 +63,7 @@ def write_record(path, gain=GAIN, tau=TAU, start=None, linear=()):
     starts = np.zeros(finals.size) if start is None else np.asarray(start, dtype=float)
     vod = np.zeros(times.size)
     top = np.zeros(times.size)
+    level = np.full(times.size, 0.65)
     bits = np.zeros((stage_gain.FINE, times.size))
     for k, read in enumerate(READS):
         phase = (times >= read - RESIDUE) & (times < read + 15e-9)
@@ -66,6 +73,8 @@ def write_record(path, gain=GAIN, tau=TAU, start=None, linear=()):
         else:
             vod[phase] = finals[k] + (starts[k] - finals[k]) * np.exp(-elapsed / tau)
         top[(times >= read - 45e-9) & (times < read + 5e-9)] = -ALPHA * stage_gain.LEVELS[k]
+        if common is not None:
+            level[(times >= read - 45e-9) & (times < read + 5e-9)] = common[k]
 
         # the flash fires 2 ns after the read on the output it saw
         seen = np.interp(read, times, vod)
@@ -75,7 +84,7 @@ def write_record(path, gain=GAIN, tau=TAU, start=None, linear=()):
 
     table = {"time": times, "v(clk)": np.zeros(times.size),
              "v(topp)": 0.6 + top / 2, "v(topn)": 0.6 - top / 2,
-             "v(outp)": 0.65 + vod / 2, "v(outn)": 0.65 - vod / 2}
+             "v(outp)": level + vod / 2, "v(outn)": level - vod / 2}
     for m in range(stage_gain.FINE):
         table[f"v(f{m})"] = bits[m]
 
@@ -172,6 +181,78 @@ def test_too_few_levels_fail(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "settling_loss_pct" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Output common mode at the reads
+# ------------------------------------------------------------------------------
+
+# millivolts against the ladder's centre, lowest on the fourth conversion
+COMMON_MV = np.array([-40.0, -35.0, -45.0, -60.0, -30.0, -38.0, -42.0, -50.0, -36.0])
+
+
+def common_list(output):
+    for line in output.splitlines():
+        key, _, values = line.partition(":")
+        if key.strip() == "output_cm_mv":
+            return np.array([float(value) for value in values.split()])
+    raise AssertionError("output_cm_mv not printed")
+
+
+def test_common_mode_known_values(tmp_path):
+    write_record(tmp_path / "stage_gain.dat", common=0.6 + 1e-3 * COMMON_MV)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert common_list(result.stdout) == pytest.approx(COMMON_MV, abs=0.01)
+    assert figure(result.stdout, "decision_cm_mv") == pytest.approx(np.mean(COMMON_MV), abs=0.01)
+    assert figure(result.stdout, "decision_cm_low_mv") == pytest.approx(-60.0, abs=0.01)
+
+
+def test_common_mode_lowest_in_either_order(tmp_path):
+    for order in (COMMON_MV, COMMON_MV[::-1]):
+        write_record(tmp_path / "stage_gain.dat", common=0.6 + 1e-3 * order)
+        result = run_post(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert common_list(result.stdout) == pytest.approx(order, abs=0.01)
+        assert figure(result.stdout, "decision_cm_low_mv") == pytest.approx(-60.0, abs=0.01)
+
+
+def test_common_mode_against_the_ladder_centre(tmp_path):
+    # references 50 mV higher move the centre to 0.65 V, not VCM
+    write_record(tmp_path / "stage_gain.dat", common=0.6 + 1e-3 * COMMON_MV)
+    result = run_post(tmp_path, SIGNOFF_VREFP="0.9", SIGNOFF_VREFN="0.4")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "decision_cm_mv") == pytest.approx(np.mean(COMMON_MV) - 50.0,
+                                                                   abs=0.01)
+    assert figure(result.stdout, "decision_cm_low_mv") == pytest.approx(-110.0, abs=0.01)
+
+
+def test_common_mode_constant_default(tmp_path):
+    write_record(tmp_path / "stage_gain.dat")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert common_list(result.stdout) == pytest.approx(np.full(9, 50.0), abs=0.01)
+    assert figure(result.stdout, "decision_cm_mv") == pytest.approx(50.0, abs=0.01)
+
+
+def test_common_mode_missing_column(tmp_path):
+    path = tmp_path / "stage_gain.dat"
+    write_record(path, common=0.6 + 1e-3 * COMMON_MV)
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(outp)", "v(outq)")
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "v(outp)" in result.stderr
+    assert "decision_cm" not in result.stdout
+
+
+def test_common_mode_missing_reference(tmp_path):
+    write_record(tmp_path / "stage_gain.dat")
+    result = run_post(tmp_path, SIGNOFF_VREFN=None)
+    assert result.returncode != 0
+    assert "SIGNOFF_VREFN" in result.stderr
+    assert "decision_cm" not in result.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -42,6 +42,13 @@ def flash_count(times, bits, read, threshold):
     return np.sum([np.interp(read + COUNT_DELAY, times, bit) > threshold for bit in bits], axis=0)
 
 
+def output_common_mode(outp, outn, vrefp, vrefn):
+    """Output common mode against the fine ladder's centre (V)."""
+    outp = np.asarray(outp, dtype=float)
+    outn = np.asarray(outn, dtype=float)
+    return (outp + outn) / 2 - (vrefp + vrefn) / 2
+
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
@@ -106,12 +113,15 @@ def main(argv):
             return np.interp(read, times, trace(name))
 
         vdd = _environment("SIGNOFF_VDD")
-        step = 2 * (_environment("SIGNOFF_VREFP") - _environment("SIGNOFF_VREFN")) / 32
+        vrefp = _environment("SIGNOFF_VREFP")
+        vrefn = _environment("SIGNOFF_VREFN")
+        step = 2 * (vrefp - vrefn) / 32
         bits = [trace(f"v(f{m})") for m in range(FINE)]
 
         # gain and linearity at the reads
         top = at("v(topp)") - at("v(topn)")
         out = at("v(outp)") - at("v(outn)")
+        common = output_common_mode(at("v(outp)"), at("v(outn)"), vrefp, vrefn)
         stage = measure.poly_fit(LEVELS, out, 1)
         alpha = -measure.poly_fit(LEVELS, top, 1)[1]
         residual = out - (stage[0] + stage[1] * LEVELS)
@@ -134,6 +144,9 @@ def main(argv):
     print(f"tau_ns = {tau:.3f}")
     print("flash_counts: " + " ".join(f"{c}/{d}" for c, d in zip(counts, due)))
     print(f"flash_count_error = {np.max(np.abs(counts - due))}")
+    print("output_cm_mv: " + " ".join(f"{1e3 * v:.2f}" for v in common))
+    print(f"decision_cm_mv = {1e3 * np.mean(common):.2f}")
+    print(f"decision_cm_low_mv = {1e3 * np.min(common):.2f}")
     return 0
 
 
