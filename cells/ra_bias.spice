@@ -121,6 +121,6 @@ xm25  VBN  PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u p
 xm26  VCAS PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xm27  VCMI PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * the lock's share off
-xm28  VLK  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm28  VLK  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 .ends ra_bias

@@ -578,3 +578,43 @@ takes out 1.6 mV sigma; 1.65 to 1.71 mV sigma stays, the amplifier's own
 offset. The budget needs a first stage gaining several hundred, which at a
 0.6 V input and 1.08 V supply means cascodes or a second stage, and a gain
 lock whose VCMI does not wander. It stays open on signoff/pending.
+
+43. Sampled lock: hold switches on the master's side
+====================================================
+
+The first sampled lock held its node pair X by opening the switches
+between the master's outputs and C1. At that instant the master's outputs
+stand 0.37 V apart, so the two transmission gates injected different
+charge and X carried about 5 mV of differential error, which the lock
+read as 3% of gain (tt_1v20_27, scratch deck of the master, bias, ladder
+and phase generator). The switches now sit between C1 and X, where both
+sides are within a few mV of VCM.
+
+44. Sampled lock: charge pump and floating tail pulled VLK
+==========================================================
+
+Small steps from gated current sources dumped their drain nodes into VLK
+at every window, about 20 mV a packet against the 2 mV intended. The
+packets now come from 2.4 fF capacitors precharged to a rail. After that
+VLK still rose by about 5 mV a conversion with every decision pointing
+down: the large-step transconductor's common source floated when its tail
+was gated off, and its output device then pulled VLK towards 0.6 V. An
+output switch, open between windows, stopped it. The reset switches of X
+and Z were also too small to reset C1 within the tracking phase (6 mV of
+residue at release), and now have 1 um and 2 um devices.
+
+45. Sampled lock: master's step too large, large step too fast
+==============================================================
+
+With a master step of three fine segments (46.9 mV in, 375 mV out) the
+master's output common mode sat 110 mV below the main amplifier's at the
+read, because the pseudo-differential pair's current grows with the
+square of the swing, and its gain at that swing was compressed: at
+ss_1v08_85 the lock ran out of range at VLK = 0.09 V with the master's
+step 9% short. With a large-step transconductor of 17 uA (0.2 V a window
+when saturated) the lock overshot from VDDA into a pair current at which
+the master's output common mode collapsed (ratio 0.17 at VLK 0.13 V,
+tt_1v20_27), because the output common-mode loop settles far slower than
+one conversion, and there it found a second balance on the wrong branch.
+The step is now two segments (31.25 mV, target 16 segments) and the
+large-step current 8.5 uA.

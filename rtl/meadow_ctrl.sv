@@ -6,8 +6,8 @@
 
 module meadow_ctrl #(
     parameter int N_WAKE   = 14,
-    parameter int N_FREEZE = 3,
-    parameter int N_FAST   = 8
+    parameter int N_FREEZE = 7,
+    parameter int N_FAST   = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,

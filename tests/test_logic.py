@@ -24,8 +24,8 @@ VDD = 1.2
 
 # CLK falls from the release to the first high level: synchroniser, then
 # N_FREEZE, N_FREEZE + N_FAST and N_WAKE counts
-RUN_FALL = 5
-FINE_FALL = 13
+RUN_FALL = 9
+FINE_FALL = 15
 DV_FALL = 16
 COLUMNS = [f"v(d{k})" for k in range(7, -1, -1)] + ["v(dv)", "v(pda)", "v(pd)", "v(lockrun)",
                                                      "v(lockfine)", "v(clk)"]
@@ -46,12 +46,12 @@ def test_logic_bench_passes(tmp_path):
 # Each fault moves one lock control by one fall; the testbench must see it.
 FAULTS = {
     "freeze one count short": ("wake_count >= N_FREEZE - 1;", "wake_count >= N_FREEZE - 2;",
-                               "lock_run first high at fall 4, expected 5"),
+                               "lock_run first high at fall 8, expected 9"),
     "freeze one count long": ("wake_count >= N_FREEZE - 1;", "wake_count >= N_FREEZE;",
-                              "lock_run first high at fall 6, expected 5"),
+                              "lock_run first high at fall 10, expected 9"),
     "fine step one count early": ("wake_count >= N_FREEZE + N_FAST - 1;",
                                   "wake_count >= N_FREEZE + N_FAST - 2;",
-                                  "lock_fine first high at fall 12, expected 13"),
+                                  "lock_fine first high at fall 14, expected 15"),
 }
 
 
@@ -181,7 +181,7 @@ def test_cosim_codes_and_wake(tmp_path):
         assert (np.interp(time, times, pda) > VDD / 2) == level
 
     # Lock controls after each release, counted in CLK falls like DV: low
-    # through the freeze, lock_run at the fall that ends it, lock_fine eight
+    # through the freeze, lock_run at the fall that ends it, lock_fine six
     # falls later, both dropped by the PD pulse
     clock_falls = crossings(times, wave["v(clk)"], rising=False)
     releases = crossings(times, wave["v(pd)"], rising=False)
@@ -198,5 +198,5 @@ def test_cosim_codes_and_wake(tmp_path):
             assert 0 < rise - last_fall < 2.5e-9, name
         assert 1210.0e-9 < drops[0] < 1212.5e-9, name
 
-    assert 425.0e-9 < crossings(times, wave["v(lockrun)"], rising=True)[0] < 427.5e-9
-    assert 825.0e-9 < crossings(times, wave["v(lockfine)"], rising=True)[0] < 827.5e-9
+    assert 625.0e-9 < crossings(times, wave["v(lockrun)"], rising=True)[0] < 627.5e-9
+    assert 925.0e-9 < crossings(times, wave["v(lockfine)"], rising=True)[0] < 927.5e-9
