@@ -28,12 +28,13 @@ xdut  INP INN OUTP OUTN VCM VCMIT FT16 FT17 FT15 FT24 FT8
 * Built from the amplifier's own core, master and error amplifier on the
 * same bias. The loop opens between the sense node and the error amplifier's
 * gate with a series source, so the operating point is the closed loop's.
-* The copy's outputs carry the fine flash's input capacitance as a bench
-* load, 31 inverted PMOS gates of 2.9 um2 at about 7 fF/um2.
+* The copy's outputs carry 0.63 pF as a bench load, above the 0.43 pF of
+* the fine flash's 31 inputs (1.96 um2 of gate each at about 7 fF/um2),
+* because a larger load lowers the loop's second pole.
 xcore INP INN LOOPP LOOPN CMSL VCAS VBP TRIML TRIMS VDDA 0 residue_amp_core
 xmast VCMIT VCMIT MASTP MASTN VCAS VBP TRIML TRIMS VDDA 0 residue_amp_master
 xea   SENSE FT16 TRIML VBN PD VDDA 0 residue_amp_cmea
-xtsw  TRIMS PD VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=8
+xtsw  TRIMS PD VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=8 ad=6.96p as=6.96p pd=59.6u ps=59.6u
 vinject SENSE CMSL dc 0 ac 1
 cloopp LOOPP 0 0.63p
 cloopn LOOPN 0 0.63p

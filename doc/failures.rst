@@ -618,3 +618,49 @@ tt_1v20_27), because the output common-mode loop settles far slower than
 one conversion, and there it found a second balance on the wrong branch.
 The step is now two segments (31.25 mV, target 16 segments) and the
 large-step current 8.5 uA.
+
+46. Sampled lock: the master does not copy the main stage
+=========================================================
+
+With the master built from resistor units of four times the main unit's
+resistance and the same area, its top-plate short scaled by junction area,
+its outputs shorted while X holds, VLK held at VCM in power-down, a large
+step of 8.5 uA and the freeze to the ninth CLK fall, the lock ran at all
+four corners (stage_gain, schematic). The master's step over its target
+and the main stage's gain at the same instant did not agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Main stage gain
+     - Master, in units of 8
+     - Master against main
+   * - tt_1v20_27
+     - 8.274
+     - 0.99 to 1.00
+     - 0.97
+   * - ss_1v08_85
+     - 8.248
+     - 0.96 (not settled)
+     - 0.94
+   * - ss_1v08_0
+     - 9.098
+     - 1.03 (not settled)
+     - 0.91
+   * - ff_1v32_0
+     - 8.273
+     - 1.00
+     - 0.97
+
+The master's alpha was 1.5% below the main stage's at tt_1v20_27 and
+ss_1v08_0 (0.738 against 0.750, 0.752 against 0.764), and at ss_1v08_0 its
+output settled with tau of 8.5 to 9.1 ns against 4.2 ns, a step 1.8 to
+2.5% short. The rest of the difference, 2 to 6% of the amplifier's own
+gain, was not traced. The small steps (about 3 mV of VLK, 0.1% of gain)
+had not reached the target by the end of the record at the slow corners.
+With the stage gain at 8.27 to 9.10 the row stage_gain, met with the
+continuous lock, would be missed, so the continuous lock stays in the
+converter and the sampled lock is kept in the project's history (commit
+"Sampled gain lock at four corners, master against main stage not
+matched").
