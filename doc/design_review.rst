@@ -39,7 +39,8 @@ results.
        release.
      - misses wake_up
      - pd_analog follows the PD pin with no register, the release is
-       synchronised and N_WAKE = 14.
+       synchronised and N_WAKE = 15 (14 flagged a code 2 LSB off at
+       ss_1v08_0 once the wake bench used a 12.5 LSB residue).
      - wake bench, PD released 2 ns before and 2 ns after the synchroniser's
        CLK edge; logic_bench with both release phases
      - yes
@@ -291,4 +292,92 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
        (chopped inputs and taps with a hold after the integrator, or an
        auto-zeroed master).
      - ra_gain and stage_gain with mismatch samples
+     - no
+
+The rebuilt amplifier was reviewed again by reading residue_amp, ra_bias,
+their benches, the crossing results and the mismatch figures, and by a
+clean-clone CI run. The gain lock was then redesigned as a sampled loop
+(a clocked quarter-size master read by correlated double sampling). That
+design was built and run at the four corners, but its master does not
+copy the main stage closely enough yet, so the converter still carries the
+continuous lock. The findings and where each stands follow.
+
+.. list-table:: Findings on the rebuilt amplifier
+   :header-rows: 1
+   :widths: 4 30 12 26 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 26
+     - The quarter-size master takes 24.1 mV, so its input offset (about
+       4 mV sigma) is read as gain: the DC gain spread from 9.27 to 13.58
+       over 20 samples at tt_1v20_27.
+     - breaks the stage gain on part of the population
+     - A clocked master read at the end of tracking and when the fine
+       flash fires, so its offset and the lock amplifier's cancel. Built
+       (failure notes 43 to 46) but not in the converter, because the
+       master's step lies 3 to 9% below the main stage's gain.
+     - stage gain over 20 samples at tt_1v20_27 and ss_1v08_85
+     - no
+   * - 27
+     - The continuous lock holds A, not alpha A: the stage gain reaches
+       7.47 and 8.44 at the crossings.
+     - misses transfer_error at the crossings
+     - The sampled master takes its input through four DAC units a side
+       and is read when the fine flash fires. Its alpha came within 1.5%
+       of the main stage's once the top-plate short was scaled by junction
+       area.
+     - stage_gain at the corners and crossings
+     - no
+   * - 28
+     - The continuous lock's static error is 0.7 to 1.4% at the corners
+       and 3.2% at ff with wcs passives.
+     - uses the whole gain budget
+     - The sampled lock's own error (master step against its ladder
+       target) was 0.26% at tt_1v20_27 and 1.0% at ff_1v32_0 over the
+       staircase of stage_gain, with the small steps still moving.
+     - stage_gain lock_error_pct on the sampled-lock commit
+     - no
+   * - 29
+     - After a release the continuous lock winds up and needs 1179.5 ns at
+       ss_1v08_85, and the wake bench's 4.5 LSB residue hides a 14% gain
+       error.
+     - codes flagged valid with the gain off
+     - The wake bench now converts the centre of code 252 (a residue of
+       12.5 LSB) and compares the codes with the code the input calls for,
+       after a release from power-down at the start and after a short
+       power-down. The sampled lock's integrator is frozen by the logic
+       until the ninth CLK fall after a release and takes large steps to
+       the fifteenth; the logic and its tests carry both controls.
+     - wake at every corner; logic_bench (lock_run, lock_fine)
+     - yes
+   * - 30
+     - When the fine flash fires, the output common mode sits 34 to 48 mV
+       below the fine ladder's centre, and mismatch adds 3.85 mV sigma.
+     - the fine-scale term of the budget was unknown
+     - Measured by fine_cm: comparators 1 and 8 move by 1.5 to 2.0 and 0.7
+       to 1.75 mV per mV of common-mode difference. At -48 mV comparator 8
+       is 13 to 34% of its threshold off; at 3 sigma of mismatch 3.9 to
+       9.1%, against 1% in the budget. Open on the pending list.
+     - fine_cm at every corner; stage_gain decision_cm_mv
+     - yes
+   * - 31
+     - Chopping the master shows the lock amplifier the reversed output
+       before the master settles, an error of 2 tau / T.
+     - breaks function
+     - Rejected; the sampled master is read after settling.
+     - none needed
+     - yes
+   * - 32
+     - Each sampled reading carries kT/C noise, about 1% of the step, so
+       a step of one half would jitter the gain by about 0.7% rms.
+     - costs SNDR unseen
+     - The sampled lock's small steps are single packets of about 0.1% of
+       gain chosen by a comparator. Its noise from .noise and a seeded
+       transient are not run yet.
+     - .noise of the reading
      - no

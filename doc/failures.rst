@@ -659,8 +659,28 @@ output settled with tau of 8.5 to 9.1 ns against 4.2 ns, a step 1.8 to
 2.5% short. The rest of the difference, 2 to 6% of the amplifier's own
 gain, was not traced. The small steps (about 3 mV of VLK, 0.1% of gain)
 had not reached the target by the end of the record at the slow corners.
-With the stage gain at 8.27 to 9.10 the row stage_gain, met with the
-continuous lock, would be missed, so the continuous lock stays in the
+A DC comparison of the two on the same bias (master core and main core
+side by side with VLK at 0.6 V, scratch deck) gave the master 1.5 to 1.8%
+less gain (10.35 against 10.51 at tt_1v20_27, 7.51 against 7.65 at
+ss_1v08_0, 8.01 against 8.14 at ss_1v08_85) and twice the bandwidth with
+30 fF of load; the resistor heads make the master's unit 3.88 times the
+main unit rather than 4, and its current density about 3% higher.
+Letting RP and RN float during the hold, to keep the fine flash's kick on
+the ladder taps off X, moved the lock's own balance by 5% (stage_gain at
+tt_1v20_27), because the opening switches then inject into C2 at two
+different tap voltages; it was not kept. With the stage gain at 8.27 to
+9.10 the row stage_gain, met with the continuous lock, would be missed, so the continuous lock stays in the
 converter and the sampled lock is kept in the project's history (commit
 "Sampled gain lock at four corners, master against main stage not
 matched").
+
+47. A code flagged valid 2 LSB off at ss_1v08_0
+===============================================
+
+With the wake bench at the centre of code 252 (a residue of 12.5 LSB) and
+the continuous gain lock, the first release at ss_1v08_0 flagged one code
+of 254 as valid; the other corners and the second release were clean
+(wake, schematic). The lock still overshoots when DV rises 16 CLK falls
+after the release. The wake count is now 15, so DV rises one conversion
+later, about 868 ns after the release, inside the 1 us of the
+specification.

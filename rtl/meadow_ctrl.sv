@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module meadow_ctrl #(
-    parameter int N_WAKE   = 14,
+    parameter int N_WAKE   = 15,
     parameter int N_FREEZE = 7,
     parameter int N_FAST   = 6
 ) (

@@ -6,7 +6,7 @@
 
 module tb_meadow_ctrl;
 
-    localparam int N_WAKE   = 14;
+    localparam int N_WAKE   = 15;
     localparam int N_FREEZE = 7;
     localparam int N_FAST   = 6;
     localparam int SEED     = 20260317;
@@ -173,7 +173,7 @@ module tb_meadow_ctrl;
     // Known answers, in falls after the release, independent of the model
     localparam int RUN_FALL  = 9;
     localparam int FINE_FALL = 15;
-    localparam int DV_FALL   = 16;
+    localparam int DV_FALL   = 17;
 
     task automatic schedule_miss(input string name, input string what, input int seen,
                                  input int expected);

@@ -26,7 +26,7 @@ VDD = 1.2
 # N_FREEZE, N_FREEZE + N_FAST and N_WAKE counts
 RUN_FALL = 9
 FINE_FALL = 15
-DV_FALL = 16
+DV_FALL = 17
 COLUMNS = [f"v(d{k})" for k in range(7, -1, -1)] + ["v(dv)", "v(pda)", "v(pd)", "v(lockrun)",
                                                      "v(lockfine)", "v(clk)"]
 
@@ -165,16 +165,16 @@ def test_cosim_codes_and_wake(tmp_path):
     assert list(before) == list(expected[:-1])
 
     # PD released at 210 ns: falls at 225 and 275 ns pass the synchroniser,
-    # and DV follows 14 falls later at 975 ns
+    # and DV follows 15 falls later at 1025 ns
     high = dv > VDD / 2
     edges = times[1:][np.diff(high.astype(int)) != 0]
     assert len(edges) == 3
-    assert 975.0e-9 < edges[0] < 977.5e-9
+    assert 1025.0e-9 < edges[0] < 1027.5e-9
     assert measure.wake_ns(times, np.zeros(times.size), high, 210e-9, 0) < 900.0
 
     # PD pulse from 1210 to 1310 ns drops DV at once, wake restarts
     assert 1210.0e-9 < edges[1] < 1212.5e-9
-    assert 2075.0e-9 < edges[2] < 2077.5e-9
+    assert 2125.0e-9 < edges[2] < 2127.5e-9
 
     # PDA follows the pin with no clock
     for time, level in [(150e-9, 1), (220e-9, 0), (1250e-9, 1), (1400e-9, 0)]:
