@@ -52,7 +52,7 @@ SystemVerilog in rtl/.
 | ra_bias | cells/ra_bias.spice | constant-gm core in rppd, start-up, VCMI, cascode and bleeder references |
 | fine_ladder | cells/fine_ladder.spice | 32-segment rppd string, decoupled taps, power-down switches |
 | fine_comparator | cells/fine_comparator.spice | 4-input StrongARM, kickback compensation, SR latch |
-| meadow_ctrl | rtl/meadow_ctrl.sv | capture, D = 16 C + F, wake counter, DV, pd_analog |
+| meadow_ctrl | rtl/meadow_ctrl.sv | capture, D = 16 C + F, wake counter, DV, pd_analog, freeze and step of the sampled gain lock |
 
 ## 2. Results
 
@@ -89,10 +89,13 @@ drawn yet, and the error-and-noise model is not built yet.
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.061 ns, 0.141 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
 
-wake_up and wake_flagged now run at every corner, but the wake bench still
-puts the residue near 4.5 LSB (design review finding 24), so a code within
-1 LSB there does not yet show that the gain lock has settled; lock_start
-reads 1179.5 ns at ss_1v08_85, against the 700 ns share of the wake budget.
+The wake bench converts the centre of code 252, whose residue of 12.5 LSB
+sits on the outermost coarse level, so a stage gain 4% off moves the code
+by one. It releases once from the power-down the record starts in and once
+after 92 ns of power-down, and compares every code with the code that the
+input calls for. With a wake count of 14 the continuous lock's overshoot
+left one code flagged valid 2 LSB off at ss_1v08_0, so DV now rises 15
+counts after the synchroniser.
 
 ### 2.1 Residue amplifier
 
@@ -147,6 +150,25 @@ at all three: 7.52 and 7.47, because alpha drops to 0.709 and 0.717 and the
 settling loss reaches 1.1%, and 8.44 with alpha at 0.774. The gain lock
 holds the amplifier's own gain (10.43 to 10.91 clocked), so the misses are
 alpha's, which the lock cannot see.
+
+A sampled gain lock, with a clocked quarter-size master behind four DAC
+units a side read at the end of tracking and when the fine flash fires,
+was built and run at the four corners (stage_gain, schematic, in commit
+"Sampled gain lock at four corners, master against main stage not
+matched"). Its own loop held the master's step within 0.26% of its ladder
+target at tt_1v20_27, but the master's step lay 3 to 9% below the main
+stage's gain over the corners, which would take the stage gain to 8.27 to
+9.10, so the converter keeps the continuous lock until the master copies
+the main stage (failure notes 43 to 46, signoff/pending).
+
+The fine comparators' thresholds follow the amplifier's output common mode
+(fine_cm, schematic, every corner). Comparator 8 moves by 0.7 to 1.75 mV
+and comparator 1 by 1.5 to 2.0 mV per mV of common-mode difference, so at
+the -48 mV measured when the fine flash fires comparator 8 lies 13.5 to
+33.7% of its threshold off, and 3 sigma of the output common-mode mismatch
+(11.55 mV) moves it by 3.9 to 9.1%, against 1% in the stage-gain budget.
+The flash still counts within one in stage_gain because the kick of the 31
+comparators on the amplifier's outputs offsets part of the shift.
 
 The CPU cost of one conversion of the first cut, from the cost bench (four
 conversions of the whole converter, `signoff sim signoff/meadow.toml cost
