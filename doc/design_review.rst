@@ -281,9 +281,8 @@ notes 25 to 36. Findings 24 and 25 came out of the rebuild.
      - A quarter-size master of a 24 um pair has devices of 1.8 um2, about
        4 mV sigma of input offset for the pair (NMOS 3.9 mV um), against a
        master input of 16.4 mV, now 24.1 mV. Over 20 mismatch samples
-       (ra_gain) the DC gain has 1.44 sigma at tt_1v20_27 (c60017f) and
-       1.29 at ss_1v08_85 (d8e8911, with a common-mode amplifier that was
-       not kept) about 10.5, far over the 0.7% line of the gain budget.
+       (ra_gain) the DC gain has 1.44 sigma at tt_1v20_27 and 1.29 at
+       ss_1v08_85 (8.23 to 12.19), both on the cells of c60017f, about 10.5, far over the 0.7% line of the gain budget.
      - breaks the stage gain on part of the population
      - Open. Area alone cannot close it: a full-size master has about
        2 mV of offset sigma, and its input cannot exceed the pair's linear
