@@ -150,19 +150,35 @@ def hd3_dbc(a1, a3, amplitude):
     return 20.0 * math.log10(abs(a3) * amplitude ** 2 / (4.0 * abs(a1)))
 
 
+# A converter that is dead, inverted or at half gain still lies close to its
+# own best line, so the fitted gain is held to this range before the
+# residual means anything.
+GAIN_RANGE = (0.9, 1.1)     # code per LSB
+
+
 def transfer_error_lsb(x, codes, lsb=1.0):
     """Largest distance of the codes from their best straight line, in LSB.
 
     x is scaled by lsb before the fit. Offset and gain are removed, so the
-    result is the residual in code steps.
+    result is the residual in code steps. A fitted gain outside GAIN_RANGE
+    raises ValueError.
     """
-    x = np.asarray(x, dtype=float) / lsb
-    codes = np.asarray(codes, dtype=float)
+    try:
+        x = np.asarray(x, dtype=float) / lsb
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("transfer data are not numbers") from None
     if x.shape != codes.shape or x.ndim != 1 or x.size < 3:
         raise ValueError("x and codes must be one-dimensional, equal and at least 3 long")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(codes))):
         raise ValueError("NaN or infinity in the transfer data")
+    if np.ptp(x) == 0.0:
+        raise ValueError("the input does not move")
+
     offset, gain = np.polynomial.polynomial.polyfit(x, codes, 1)
+    low, high = GAIN_RANGE
+    if not low <= gain <= high:
+        raise ValueError(f"fitted gain of {gain:.4f} code per LSB lies outside {low} to {high}")
     return float(np.max(np.abs(codes - (offset + gain * x))))
 
 

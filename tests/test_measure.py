@@ -135,7 +135,7 @@ def test_hd3_matches_formula_and_fft():
 
 def test_transfer_error_ignores_gain_and_offset():
     x = np.arange(64, dtype=float)
-    codes = np.round(3.0 + 1.1 * x).astype(int)
+    codes = np.round(3.0 + 1.0975 * x).astype(int)
     assert measure.transfer_error_lsb(x, codes) <= 0.5 + 1e-9
 
     bent = codes.copy()
@@ -154,6 +154,91 @@ def test_transfer_error_rejects_bad_data():
         measure.transfer_error_lsb([0.0, 1.0, 2.0], [0, 1])
     with pytest.raises(ValueError):
         measure.transfer_error_lsb([0.0, 1.0, np.nan], [0, 1, 2])
+    for x, codes in [(None, None), ([], []), ([0.0, 1.0, 2.0], ["0", "1", "x"]),
+                     ([[0.0, 1.0, 2.0]], [[0, 1, 2]]), ([1.0, 1.0, 1.0], [0, 1, 2]),
+                     ([0.0, 1.0, np.inf], [0, 1, 2])]:
+        with pytest.raises(ValueError):
+            measure.transfer_error_lsb(x, codes)
+
+
+# levels of the model bench's ramp, at code centres 4 codes apart
+RAMP_CODES = 2 + 4 * np.arange(64)
+RAMP_LSB = 1.0 / 256
+RAMP = (RAMP_CODES + 0.5 - 128) * RAMP_LSB
+
+
+def hat(x, row, column):
+    """Element of the straight-line fit's hat matrix: the fitted value at row
+    moves by this much per unit deviation at column."""
+    x = np.asarray(x, dtype=float)
+    spread = np.sum((x - x.mean()) ** 2)
+    return 1.0 / x.size + (x[row] - x.mean()) * (x[column] - x.mean()) / spread
+
+
+def test_transfer_error_of_ideal_quantiser():
+    # 16 points a code, each 1/32 LSB past a step: 0.5 - 1/32 from the line
+    x = np.arange(-128, 128, 1 / 16) + 1 / 32
+    codes = np.floor(x) + 128
+    assert measure.transfer_error_lsb(x, codes) == pytest.approx(0.5 - 1 / 32, abs=2e-3)
+
+    # the ramp's levels lie at code centres
+    assert measure.transfer_error_lsb(RAMP, RAMP_CODES, lsb=RAMP_LSB) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bend", [2, -2])
+def test_transfer_error_of_one_bent_code(bend):
+    codes = RAMP_CODES.copy()
+    codes[20] += bend
+    expected = 2.0 * (1.0 - hat(RAMP, 20, 20))
+    assert expected == pytest.approx(1.957, abs=1e-3)
+    assert measure.transfer_error_lsb(RAMP, codes, lsb=RAMP_LSB) == pytest.approx(expected, abs=1e-6)
+
+
+def test_transfer_error_takes_the_worst_code_in_both_orders():
+    # codes 10 and 53 lie equally far either side of the centre
+    larger = 3.0 * (1.0 - hat(RAMP, 10, 10)) - 1.0 * hat(RAMP, 10, 53)
+    assert larger == pytest.approx(2.895, abs=1e-3)
+    for small, large in [(10, 53), (53, 10)]:
+        codes = RAMP_CODES.copy()
+        codes[small] += 1
+        codes[large] += 3
+        assert measure.transfer_error_lsb(RAMP, codes, lsb=RAMP_LSB) == pytest.approx(larger, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.95, 1.05])
+def test_transfer_error_accepts_gain_within_range(gain):
+    x = np.arange(-120.0, 120.0, 0.25)
+    codes = np.floor(128 + gain * x)
+    assert 0.45 < measure.transfer_error_lsb(x, codes) < 0.55
+
+
+@pytest.mark.parametrize("name, codes", [
+    ("dead", np.full(64, 128)),
+    ("stuck at zero", np.zeros(64)),
+    ("inverted", RAMP_CODES[::-1].copy()),
+    ("half gain", 64 + RAMP_CODES // 2),
+    ("double gain", np.clip(2 * RAMP_CODES - 128, 0, 255)),
+    ("gain 0.85", np.round(128 + 0.85 * (RAMP_CODES - 128))),
+    ("gain 1.15", np.round(128 + 1.15 * (RAMP_CODES - 128))),
+])
+def test_transfer_error_refuses_wrong_gain(name, codes):
+    with pytest.raises(ValueError, match="fitted gain"):
+        measure.transfer_error_lsb(RAMP, codes, lsb=RAMP_LSB)
+
+
+def test_transfer_error_refuses_gain_just_past_the_edge():
+    # rounding lifts a gain of 1.1 to a fitted 1.1013
+    x = np.arange(64, dtype=float)
+    with pytest.raises(ValueError, match="1.1013"):
+        measure.transfer_error_lsb(x, np.round(3.0 + 1.1 * x))
+
+
+def test_transfer_error_refuses_wrong_lsb():
+    # volts read as if 1 LSB were twice its size give a gain of 2
+    with pytest.raises(ValueError, match="fitted gain"):
+        measure.transfer_error_lsb(RAMP, RAMP_CODES, lsb=2 * RAMP_LSB)
+    with pytest.raises(ValueError, match="fitted gain"):
+        measure.transfer_error_lsb(RAMP, RAMP_CODES, lsb=-RAMP_LSB)
 
 
 # ------------------------------------------------------------------------------
