@@ -9,17 +9,17 @@ no transfer error at all after offset and gain removal.
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meadow import chain, measure
 
-LSB = 1.0 / 256
-WARM_UP = 4
-POINTS = 64
-EDGE = 200e-12
-PERIOD = 50e-9
+FILE       = "ramp.dat"
+LSB        = 1.0 / 256
+WARM_UP    = 4
+POINTS     = 64
+EDGE       = 200e-12
+PERIOD     = 50e-9
 FIRST_RISE = 10e-9
 
 
@@ -51,24 +51,41 @@ def body(inputs):
         f"tran 250p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata ramp.dat {vectors}",
+        f"wrdata {FILE} {vectors}",
         ".endc",
     ])
 
 
-def main():
-    ramp = levels()
-    inputs = np.concatenate([np.full(WARM_UP, ramp[0]), ramp])
-    chain.run_deck("ramp", body(inputs))
-
-    _, codes, _ = chain.read_codes(Path(os.environ["SIGNOFF_DIR"]) / "ramp.dat")
-    if codes.size < inputs.size:
-        raise SystemExit(f"ramp: {codes.size} codes, expected {inputs.size}")
-    record = codes[WARM_UP:inputs.size]
+def report(path):
+    """Codes and transfer error of a ramp record after its warm-up."""
+    _, codes, _ = chain.read_codes(path)
+    if codes.size < WARM_UP + POINTS:
+        raise ValueError(f"{path}: {codes.size} codes, expected {WARM_UP + POINTS}")
+    record = codes[WARM_UP:WARM_UP + POINTS]
     print("ramp codes: " + " ".join(str(code) for code in record))
-    print(f"ramp_error_lsb = {measure.transfer_error_lsb(ramp, record, lsb=LSB):.3f}")
+    print(f"ramp_error_lsb = {measure.transfer_error_lsb(levels(), record, lsb=LSB):.3f}")
+
+
+def main(argv):
+    # The ramp is simulated on every call, so a record named on the command
+    # line is refused rather than read in place of a fresh run.
+    if len(argv) > 1:
+        print("ramp: takes no arguments", file=sys.stderr)
+        return 1
+    try:
+        path = measure.record_path(argv, FILE)
+        if os.path.exists(path):
+            os.remove(path)
+
+        ramp = levels()
+        inputs = np.concatenate([np.full(WARM_UP, ramp[0]), ramp])
+        chain.run_deck("ramp", body(inputs))
+        report(path)
+    except (ValueError, RuntimeError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -2,27 +2,32 @@
 # sine.py   SNDR of the sine bench
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 from meadow import chain, measure
 
-WARM_UP = 4
-RECORD = 64
+FILE       = "sine.dat"
+WARM_UP    = 4
+RECORD     = 64
 SIGNAL_BIN = 29
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sine.dat"
-    _, codes, _ = chain.read_codes(path)
-    if codes.size < WARM_UP + RECORD:
-        raise SystemExit(f"{path}: {codes.size} codes, expected {WARM_UP + RECORD}")
-    record = codes[WARM_UP:WARM_UP + RECORD]
+def main(argv):
+    try:
+        path = measure.record_path(argv, FILE)
+        _, codes, _ = chain.read_codes(path)
+        if codes.size < WARM_UP + RECORD:
+            raise ValueError(f"{path}: {codes.size} codes, expected {WARM_UP + RECORD}")
+        record = codes[WARM_UP:WARM_UP + RECORD]
+        sndr = measure.sndr_db(record.astype(float), SIGNAL_BIN)
+    except ValueError as error:
+        print(f"sine: {error}", file=sys.stderr)
+        return 1
+
     print("codes: " + " ".join(str(code) for code in record))
-    print(f"sndr_db = {measure.sndr_db(record.astype(float), SIGNAL_BIN):.2f}")
+    print(f"sndr_db = {sndr:.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+# ==============================================================================
+# chain_records.py   synthetic records of the chain benches for the tests
+# ==============================================================================
+
+import numpy as np
+
+VDD        = 1.2
+PERIOD     = 50e-9
+FIRST_FALL = 35e-9
+STEP       = 0.5e-9
+DELAY      = 0.5e-9     # clock fall to register output
+LATENCY    = 2
+READ       = 20e-9      # read after the output fall
+
+
+def steps(times, events, initial):
+    """Waveform that moves to each (time, level) of events within one step."""
+    points_t, points_v, level = [0.0], [initial], initial
+    for time, new in sorted(events):
+        points_t += [time - STEP, time + STEP]
+        points_v += [level, new]
+        level = new
+    points_t.append(times[-1] + STEP)
+    points_v.append(level)
+    return np.interp(times, points_t, points_v)
+
+
+def write_codes(path, codes, drop=()):
+    """A chain record whose code n is read after the fall LATENCY periods
+    past sampling fall n, as chain.read_codes reads it."""
+    codes = [int(code) for code in codes]
+    falls = FIRST_FALL + PERIOD * np.arange(len(codes) + LATENCY)
+    end = falls[-1] + READ + PERIOD / 4
+    times = np.arange(0.0, end + STEP / 2, STEP)
+
+    clock = [(fall, 0.0) for fall in falls]
+    clock += [(fall + PERIOD / 2, VDD) for fall in falls[:-1]]
+    outputs = [(falls[n + LATENCY] + DELAY, code) for n, code in enumerate(codes)]
+
+    columns = {"time": times, "v(clk)": steps(times, clock, VDD)}
+    for bit in range(7, -1, -1):
+        columns[f"v(d{bit})"] = steps(times, [(t, VDD * ((c >> bit) & 1)) for t, c in outputs],
+                                      0.0)
+    columns["v(dv)"] = np.full(times.size, VDD)
+
+    names = [name for name in columns if name not in drop]
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in data:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def garble(path, line=1000, short=False):
+    """Spoil one data line: a letter in a number, or a field dropped."""
+    lines = path.read_text().splitlines()
+    if short:
+        lines[line] = " ".join(lines[line].split()[:-1])
+    else:
+        lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    return path
