@@ -133,6 +133,12 @@ module tb_meadow_ctrl;
         else                  fine = thermometer($urandom_range(31), 31);
     endtask
 
+    // Comparator outputs are unknown from UNKNOWN_LEAD before the edge at
+    // which their comparators fire until new outputs are driven 3 ns after
+    // it, coarse around the fall and fine around the rise. Logic that takes
+    // either at the wrong edge then reads x.
+    localparam real UNKNOWN_LEAD = 1.0;
+
     // One half period: the edge, checks after it and at its end, new
     // comparator outputs and, if asked, a PD or reset event at a given offset.
     task automatic half(input logic level, input real event_at = -1.0,
@@ -145,6 +151,7 @@ module tb_meadow_ctrl;
                 #1 if (level) drive_fine(); else drive_coarse();
             end
             #24.5 check(level ? "end of high" : "end of low");
+            #(25.0 - UNKNOWN_LEAD) if (level) coarse = 'x; else fine = 'x;
             if (event_at >= 0.0) begin
                 #(event_at);
                 if (what == 0) pd = value; else rst_n = value;
@@ -276,6 +283,7 @@ module tb_meadow_ctrl;
         half(1'b1);
         clk = 1'b0;
         #2 check("stop");
+        #1 drive_coarse();
         stopped(100.0);
         pd = 1'b1;
         #0.3 check("pd, clk stopped");

@@ -73,6 +73,50 @@ def test_logic_bench_catches_lock_fault(tmp_path, fault):
     assert message in result.stdout
 
 
+# Each fault takes a comparator bank at the edge where its comparators fire.
+# The testbench drives that bank unknown there, so the codes go unknown.
+CAPTURE_FAULTS = {
+    "coarse taken at the sampling fall": [
+        ("code <= {coarse_count, 4'b0000} + 8'(fine_ones(fine));",
+         "code <= {coarse_ones(coarse), 4'b0000} + 8'(fine_ones(fine));"),
+    ],
+    "coarse register on the fall": [
+        ("always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            coarse_count",
+         "always_ff @(negedge clk or negedge rst_n)\n        if (!rst_n)\n            coarse_count"),
+    ],
+    "fine taken at the rise": [
+        ("    logic [7:0] code;\n",
+         "    logic [7:0] code;\n    logic [4:0] fine_count;\n\n"
+         "    always_ff @(posedge clk)\n        fine_count <= fine_ones(fine);\n"),
+        ("8'(fine_ones(fine));", "8'(fine_count);"),
+    ],
+}
+
+
+def figure(text, name):
+    found = [line for line in text.splitlines() if line.startswith(f"{name} = ")]
+    assert len(found) == 1, f"{len(found)} lines of {name}"
+    return int(found[0].split()[-1])
+
+
+@pytest.mark.parametrize("fault", list(CAPTURE_FAULTS))
+def test_logic_bench_catches_capture_at_wrong_edge(tmp_path, fault):
+    source = (ROOT / "rtl" / "meadow_ctrl.sv").read_text()
+    for original, planted in CAPTURE_FAULTS[fault]:
+        assert source.count(original) == 1, f"'{original}' is not in meadow_ctrl.sv once"
+        source = source.replace(original, planted)
+    (tmp_path / "meadow_ctrl.sv").write_text(source)
+
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "meadow_ctrl.sv"),
+                    str(ROOT / "rtl" / "tb_meadow_ctrl.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "failures") > 1000, result.stdout[-2000:]
+    assert figure(result.stdout, "unknown_outputs") > 1000, result.stdout[-2000:]
+
+
 @pytest.mark.parametrize("setting", ["N_FAST=11", "N_FREEZE=0", "N_WAKE=11"])
 def test_static_check_refuses_bad_schedule(tmp_path, setting):
     result = subprocess.run(["iverilog", "-g2012", "-s", "meadow_ctrl", f"-Pmeadow_ctrl.{setting}",
