@@ -14,11 +14,16 @@ import numpy as np
 
 def record_path(argv, name):
     """The record named on the command line, else name in $SIGNOFF_DIR."""
-    if len(argv) > 1:
+    if len(argv) > 2:
+        raise ValueError(f"one record at most, {len(argv) - 1} given")
+    if len(argv) == 2:
         return argv[1]
-    if "SIGNOFF_DIR" in os.environ:
-        return os.path.join(os.environ["SIGNOFF_DIR"], name)
-    raise ValueError("SIGNOFF_DIR is not set and no file was given")
+
+    # An empty folder would join to a bare name in the working folder.
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set and no file was given")
+    return os.path.join(folder, name)
 
 
 def read_wrdata(path):

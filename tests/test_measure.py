@@ -58,6 +58,33 @@ def test_read_wrdata_rejects_missing_file(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# record_path
+# ------------------------------------------------------------------------------
+
+def test_record_path_from_argument_or_signoff_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.record_path(["post", "given.dat"], "sine.dat") == "given.dat"
+    assert measure.record_path(["post"], "sine.dat") == str(tmp_path / "sine.dat")
+
+
+def test_record_path_never_falls_back_to_working_folder(tmp_path, monkeypatch):
+    (tmp_path / "sine.dat").write_text("time v(clk)\n0 0\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ValueError, match="SIGNOFF_DIR is not set"):
+        measure.record_path(["post"], "sine.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    with pytest.raises(ValueError, match="SIGNOFF_DIR is not set"):
+        measure.record_path(["post"], "sine.dat")
+
+
+def test_record_path_refuses_two_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="one record at most"):
+        measure.record_path(["post", "a.dat", "b.dat"], "sine.dat")
+
+
+# ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------
 
