@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT     = Path(__file__).resolve().parent.parent
 BUILD    = ROOT / "build" / "crossings"
 RESULTS  = ROOT / "crossings" / "results.md"
-BENCHES  = ("ra_gain", "stage_gain", "ra_hd3")
+BENCHES  = ("ra_gain", "stage_gain", "ra_hd3", "fine_cm")
 PARALLEL = 3
 
 # name, description, configuration and corner options
@@ -72,9 +72,10 @@ def figures_of(bench, name):
 
 def write_table(results):
     lines = [
-        "# Residue amplifier at the crossings",
+        "# Residue amplifier and fine comparators at the crossings",
         "",
-        "The amplifier's shortest benches were run at crossings of the specification's",
+        "The amplifier's shortest benches and the fine comparators' threshold bench",
+        "were run at crossings of the specification's",
         "supply, temperature and process ranges that are not corners of the locked",
         "configuration. Fast devices at 1.08 V and 85 C run from signoff/meadow.toml",
         "with vdd and temp set on the ff_1v32_0 corner. The two crossings of passives",

@@ -170,13 +170,11 @@ the -48 mV measured when the fine flash fires comparator 8 lies 13.5 to
 The flash still counts within one in stage_gain because the kick of the 31
 comparators on the amplifier's outputs offsets part of the shift.
 
-The CPU cost of one conversion of the first cut, from the cost bench (four
-conversions of the whole converter, `signoff sim signoff/meadow.toml cost
---corner CORNER`, schematic), was 10.85 s of one core at tt_1v20_27 and 11.89 s at
-ss_1v08_85, against a budget of 20 s. These ran with no other simulation on the
-machine but each other; with ten simulations sharing its eight cores the
-same deck took 18.3 s and 16.8 s. The cost bench was not run again after
-the amplifier's rebuild.
+The CPU cost of one conversion, from the cost bench (four conversions of
+the whole converter, `signoff sim signoff/meadow.toml cost --corner CORNER`,
+schematic, on the circuits of c60017f), was 10.80 s of one core at
+tt_1v20_27 and 11.07 s at ss_1v08_0, against a budget of 20 s. Both ran
+while six other simulations shared the eight cores.
 
 ## 3. Set-up and use
 
@@ -205,7 +203,7 @@ make check    # builds from source, runs the tests, then signoff run on every co
 | make logic-bench | runs the logic's self-checking testbench in Icarus |
 | make logic-flow | takes the logic through the kit's OpenROAD flow |
 | make test | the project's pytest tests |
-| make crossings | the amplifier's benches at the crossings of the ranges, into crossings/results.md |
+| make crossings | the amplifier's benches and the fine threshold bench at the crossings of the ranges, into crossings/results.md |
 
 ## 4. Open items
 
