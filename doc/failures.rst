@@ -684,3 +684,13 @@ of 254 as valid; the other corners and the second release were clean
 after the release. The wake count is now 15, so DV rises one conversion
 later, about 868 ns after the release, inside the 1 us of the
 specification.
+
+48. Fine threshold bench lost at the slow crossing with bcs passives
+====================================================================
+
+At the crossing of ss devices, bcs passives, 1.08 V and 85 C the fine_cm
+deck stopped at 15.7 us with 'timestep too small' on the internal node of
+the bench's clock buffer (make crossings). The same buffer stops one of
+the forty fine_offset samples. The other two crossings ran, with
+comparator 8 at 22.7% and 13.3% of its threshold at -48 mV and 6.7% and
+3.9% at 3 sigma. Not mended yet; the crossing stays listed.

@@ -1,6 +1,7 @@
-# Residue amplifier at the crossings
+# Residue amplifier and fine comparators at the crossings
 
-The amplifier's shortest benches were run at crossings of the specification's
+The amplifier's shortest benches and the fine comparators' threshold bench
+were run at crossings of the specification's
 supply, temperature and process ranges that are not corners of the locked
 configuration. Fast devices at 1.08 V and 85 C run from signoff/meadow.toml
 with vdd and temp set on the ff_1v32_0 corner. The two crossings of passives
@@ -31,6 +32,8 @@ The following table gives every figure that each bench printed.
 | stage_gain | settling_loss_pct | 1.129 | 1.111 | 0.293 |
 | stage_gain | tau_ns | 8.955 | 9.558 | 4.063 |
 | stage_gain | flash_count_error | 1 | 1 | 1 |
+| stage_gain | decision_cm_mv | -47.84 | -63.2 | -38.42 |
+| stage_gain | decision_cm_low_mv | -51.25 | -73.06 | -56.09 |
 | ra_hd3 | vcmi_v | 0.4237 | 0.54452 | 0.39589 |
 | ra_hd3 | ac_gain | 10.595 | 10.447 | 10.799 |
 | ra_hd3 | hd3_dbc | -48.85 | -49.77 | -56.34 |
@@ -41,6 +44,24 @@ The following table gives every figure that each bench printed.
 | ra_hd3 | margin_pair_mv | 50.3 | 35.9 | -30.9 |
 | ra_hd3 | margin_casc_mv | -35.5 | -24.5 | 65.5 |
 | ra_hd3 | margin_bleed_mv | 419.1 | 435.4 | 788.6 |
+| fine_cm | comp1_threshold_mv | -468.9 | failed | -467.9 |
+| fine_cm | comp1_shift_mv | 93 | failed | 72 |
+| fine_cm | comp1_shift_3sigma_mv | -23.1 | failed | -20.6 |
+| fine_cm | comp1_shift_pct | -19.84 | failed | -15.36 |
+| fine_cm | comp1_shift_3sigma_pct | 4.93 | failed | 4.39 |
+| fine_cm | comp8_threshold_mv | -250.65 | failed | -250.15 |
+| fine_cm | comp8_shift_mv | 56.7 | failed | 33.2 |
+| fine_cm | comp8_shift_3sigma_mv | -16.78 | failed | -9.78 |
+| fine_cm | comp8_shift_pct | -22.68 | failed | -13.28 |
+| fine_cm | comp8_shift_3sigma_pct | 6.71 | failed | 3.91 |
+| fine_cm | comp16_threshold_mv | -0.15 | failed | -0.15 |
+| fine_cm | comp16_shift_mv | 0 | failed | 0 |
+| fine_cm | comp16_shift_3sigma_mv | 0 | failed | 0 |
+| fine_cm | cm_shift_mv | 93 | failed | 72 |
+| fine_cm | cm_shift_3sigma_mv | 23.1 | failed | 20.6 |
+| fine_cm | cm_shift_pct | 22.68 | failed | 15.36 |
+| fine_cm | cm_shift_3sigma_pct | 6.71 | failed | 4.39 |
+| fine_cm | mixed_band_mv | 2.5 | failed | 6.5 |
 
 The crossings are the following.
 
@@ -49,3 +70,9 @@ The crossings are the following.
 | ff_1v08_85 | ff devices, bcs passives, 1.08 V, 85 C |
 | ss_1v08_85_bcs | ss devices, bcs passives, 1.08 V, 85 C |
 | ff_1v32_0_wcs | ff devices, wcs passives, 1.32 V, 0 C |
+
+The following runs failed.
+
+| Bench | Crossing | Reason |
+|---|---|---|
+| fine_cm | ss_1v08_85_bcs | ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.57114e-05, timestep = 6.25e-22: trouble with node "xclkbuf.net1", tran simulation(s) aborted and 1 more; see build/crossings/fine_cm.ss_1v08_85_bcs/spec/fine_cm/ss_1v08_85_bcs/run.log (build/crossings/fine_cm.ss_1v08_85_bcs.log) |
