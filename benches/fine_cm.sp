@@ -60,7 +60,9 @@ vrefn    VREFN   0   {vrefn}
 vpd      PD      0   0
 
 vclk     CLKS    0   pulse(0 {vdd} 10n 100p 100p 24.9n {period})
-xclkbuf  CLK     CLKS    VDDA 0 sg13g2_buf_4
+rclk     CLKS    CLKR    50
+cclk     CLKR    0       20f
+xclkbuf  CLK     CLKR    VDDA 0 sg13g2_buf_4
 
 xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT20 FT19 FT18 FT17
 + FT16 FT15 FT14 FT13 FT12 FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 VDDA 0 fine_ladder

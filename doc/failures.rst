@@ -690,7 +690,7 @@ specification.
 
 At the crossing of ss devices, bcs passives, 1.08 V and 85 C the fine_cm
 deck stopped at 15.7 us with 'timestep too small' on the internal node of
-the bench's clock buffer (make crossings). The same buffer stops one of
-the forty fine_offset samples. The other two crossings ran, with
-comparator 8 at 22.7% and 13.3% of its threshold at -48 mV and 6.7% and
-3.9% at 3 sigma. Not mended yet; the crossing stays listed.
+its clock buffer (make crossings). Its clock source drove the buffer's
+input directly. With the 50 Ohm source and 20 fF of the other benches the
+deck runs at the three crossings and the four corners, and the thresholds
+at tt_1v20_27 did not move.

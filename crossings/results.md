@@ -44,24 +44,24 @@ The following table gives every figure that each bench printed.
 | ra_hd3 | margin_pair_mv | 50.3 | 35.9 | -30.9 |
 | ra_hd3 | margin_casc_mv | -35.5 | -24.5 | 65.5 |
 | ra_hd3 | margin_bleed_mv | 419.1 | 435.4 | 788.6 |
-| fine_cm | comp1_threshold_mv | -468.9 | failed | -467.9 |
-| fine_cm | comp1_shift_mv | 93 | failed | 72 |
-| fine_cm | comp1_shift_3sigma_mv | -23.1 | failed | -20.6 |
-| fine_cm | comp1_shift_pct | -19.84 | failed | -15.36 |
-| fine_cm | comp1_shift_3sigma_pct | 4.93 | failed | 4.39 |
-| fine_cm | comp8_threshold_mv | -250.65 | failed | -250.15 |
-| fine_cm | comp8_shift_mv | 56.7 | failed | 33.2 |
-| fine_cm | comp8_shift_3sigma_mv | -16.78 | failed | -9.78 |
-| fine_cm | comp8_shift_pct | -22.68 | failed | -13.28 |
-| fine_cm | comp8_shift_3sigma_pct | 6.71 | failed | 3.91 |
-| fine_cm | comp16_threshold_mv | -0.15 | failed | -0.15 |
-| fine_cm | comp16_shift_mv | 0 | failed | 0 |
-| fine_cm | comp16_shift_3sigma_mv | 0 | failed | 0 |
-| fine_cm | cm_shift_mv | 93 | failed | 72 |
-| fine_cm | cm_shift_3sigma_mv | 23.1 | failed | 20.6 |
-| fine_cm | cm_shift_pct | 22.68 | failed | 15.36 |
-| fine_cm | cm_shift_3sigma_pct | 6.71 | failed | 4.39 |
-| fine_cm | mixed_band_mv | 2.5 | failed | 6.5 |
+| fine_cm | comp1_threshold_mv | -468.9 | -468.4 | -467.9 |
+| fine_cm | comp1_shift_mv | 93 | 96 | 72 |
+| fine_cm | comp1_shift_3sigma_mv | -23.6 | 23.6 | -20.6 |
+| fine_cm | comp1_shift_pct | -19.84 | -20.48 | -15.36 |
+| fine_cm | comp1_shift_3sigma_pct | 5.03 | -5.03 | 4.39 |
+| fine_cm | comp8_threshold_mv | -250.65 | -250.15 | -250.15 |
+| fine_cm | comp8_shift_mv | 56.7 | 71.7 | 33.2 |
+| fine_cm | comp8_shift_3sigma_mv | -16.78 | -20.28 | -9.78 |
+| fine_cm | comp8_shift_pct | -22.68 | -28.68 | -13.28 |
+| fine_cm | comp8_shift_3sigma_pct | 6.71 | 8.11 | 3.91 |
+| fine_cm | comp16_threshold_mv | -0.15 | -0.15 | -0.15 |
+| fine_cm | comp16_shift_mv | 0 | 0 | 0 |
+| fine_cm | comp16_shift_3sigma_mv | 0 | 0 | 0 |
+| fine_cm | cm_shift_mv | 93 | 96 | 72 |
+| fine_cm | cm_shift_3sigma_mv | 23.6 | 23.6 | 20.6 |
+| fine_cm | cm_shift_pct | 22.68 | 28.68 | 15.36 |
+| fine_cm | cm_shift_3sigma_pct | 6.71 | 8.11 | 4.39 |
+| fine_cm | mixed_band_mv | 2.5 | 1.5 | 6.5 |
 
 The crossings are the following.
 
@@ -70,9 +70,3 @@ The crossings are the following.
 | ff_1v08_85 | ff devices, bcs passives, 1.08 V, 85 C |
 | ss_1v08_85_bcs | ss devices, bcs passives, 1.08 V, 85 C |
 | ff_1v32_0_wcs | ff devices, wcs passives, 1.32 V, 0 C |
-
-The following runs failed.
-
-| Bench | Crossing | Reason |
-|---|---|---|
-| fine_cm | ss_1v08_85_bcs | ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.57114e-05, timestep = 6.25e-22: trouble with node "xclkbuf.net1", tran simulation(s) aborted and 1 more; see build/crossings/fine_cm.ss_1v08_85_bcs/spec/fine_cm/ss_1v08_85_bcs/run.log (build/crossings/fine_cm.ss_1v08_85_bcs.log) |
