@@ -57,6 +57,29 @@ def read_wrdata(path):
     return names, np.array(rows)
 
 
+def traces(path):
+    """Read a wrdata record and return a lookup of its columns by lower-case name.
+
+    The lookup raises ValueError for a column the record does not hold.
+    """
+    names, data = read_wrdata(path)
+    column = {name.lower(): k for k, name in enumerate(names)}
+
+    def trace(name):
+        if name not in column:
+            raise ValueError(f"{path}: column {name} missing")
+        return data[:, column[name]]
+
+    return trace
+
+
+def environment(name):
+    """A number that sign-off passes in the environment, such as SIGNOFF_VDD."""
+    if name not in os.environ:
+        raise ValueError(f"{name} is not set")
+    return float(os.environ[name])
+
+
 def _is_number(text):
     try:
         float(text)

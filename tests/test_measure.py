@@ -448,3 +448,20 @@ def test_pd_edges_need_pd(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
     with pytest.raises(ValueError):
         chain.read_pd_edges(path)
+
+
+def test_traces_and_environment(tmp_path, monkeypatch):
+    path = tmp_path / "record.dat"
+    path.write_text("time V(OUT)\n0 0.25\n1e-9 0.5\n")
+    trace = measure.traces(str(path))
+    assert list(trace("v(out)")) == [0.25, 0.5]
+    with pytest.raises(ValueError, match="column v\\(in\\) missing"):
+        trace("v(in)")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert measure.environment("SIGNOFF_VDD") == 1.08
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(ValueError, match="SIGNOFF_VDD is not set"):
+        measure.environment("SIGNOFF_VDD")
+    monkeypatch.setenv("SIGNOFF_VDD", "garbled")
+    with pytest.raises(ValueError):
+        measure.environment("SIGNOFF_VDD")

@@ -2,17 +2,14 @@
 # test_post_fine_cm.py   known-answer tests of the fine threshold post script
 # ==============================================================================
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from meadow.post import fine_cm
+import post_runs
+from post_runs import figure
 
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VDD       = 1.2
 CENTRE    = 0.6
@@ -33,23 +30,8 @@ THRESHOLDS = {
 
 
 def run_post(directory, argv=(), **overrides):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT,
-                       SIGNOFF_VDD=str(VDD), SIGNOFF_VREFP="0.85", SIGNOFF_VREFN="0.35")
-    for name, value in overrides.items():
-        if value is None:
-            environment.pop(name, None)
-        else:
-            environment[name] = value
-    return subprocess.run([sys.executable, "-m", "meadow.post.fine_cm", *argv], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
+    overrides.setdefault("SIGNOFF_VDD", str(VDD))
+    return post_runs.run_post("meadow.post.fine_cm", directory, argv, **overrides)
 
 
 def listed(output, name):

@@ -12,6 +12,7 @@ import pytest
 
 from chain_records import garble, write_codes
 from meadow.post import sine
+from post_runs import figure
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,14 +46,6 @@ def run_module(directory, cwd=ROOT):
         environment["SIGNOFF_DIR"] = str(directory)
     return subprocess.run([sys.executable, "-m", "meadow.post.sine"], cwd=cwd,
                           env=environment, capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
 
 
 def printed_codes(output):

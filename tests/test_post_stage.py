@@ -3,17 +3,14 @@
 # ==============================================================================
 
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+import post_runs
 from meadow.post import stage_gain
+from post_runs import figure
 
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ALPHA    = 0.9
 GAIN     = 8.8       # amplifier gain, so the settled stage gain is 7.92
@@ -24,23 +21,8 @@ READS    = stage_gain.FIRST_READ + stage_gain.PERIOD * np.arange(stage_gain.LEVE
 
 
 def run_post(directory, argv=(), **overrides):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT,
-                       SIGNOFF_VDD="1.2", SIGNOFF_VREFP="0.85", SIGNOFF_VREFN="0.35")
-    for name, value in overrides.items():
-        if value is None:
-            environment.pop(name, None)
-        else:
-            environment[name] = value
-    return subprocess.run([sys.executable, "-m", "meadow.post.stage_gain", *argv], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
+    overrides.setdefault("SIGNOFF_VDD", "1.2")
+    return post_runs.run_post("meadow.post.stage_gain", directory, argv, **overrides)
 
 
 # ------------------------------------------------------------------------------

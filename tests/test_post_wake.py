@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from meadow.post import wake
+from post_runs import figure
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -115,14 +116,6 @@ def run(path, capsys):
     status = wake.main(["wake", str(path)])
     printed = capsys.readouterr()
     return status, printed.out, printed.err
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
 
 
 def release_lines(output):

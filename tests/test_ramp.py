@@ -7,19 +7,12 @@ import pytest
 
 from chain_records import garble, write_codes
 from meadow import chain, ramp
+from post_runs import figure
 
 
 # the ramp's levels sit at the centres of these codes
 CENTRES = 2 + 4 * np.arange(ramp.POINTS)
 WARM_UP = [int(CENTRES[0])] * ramp.WARM_UP
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
 
 
 def printed_codes(output):

@@ -2,7 +2,6 @@
 # fine_cm.py   fine thresholds against the output common mode
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
@@ -93,26 +92,14 @@ def ideal_threshold(m, vrefp, vrefn):
 # Entry
 # ------------------------------------------------------------------------------
 
-def _environment(name):
-    if name not in os.environ:
-        raise ValueError(f"{name} is not set")
-    return float(os.environ[name])
-
-
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
-        names, data = measure.read_wrdata(path)
-        column = {name.lower(): k for k, name in enumerate(names)}
+        trace = measure.traces(path)
 
-        def trace(name):
-            if name not in column:
-                raise ValueError(f"{path}: column {name} missing")
-            return data[:, column[name]]
-
-        vdd = _environment("SIGNOFF_VDD")
-        vrefp = _environment("SIGNOFF_VREFP")
-        vrefn = _environment("SIGNOFF_VREFN")
+        vdd = measure.environment("SIGNOFF_VDD")
+        vrefp = measure.environment("SIGNOFF_VREFP")
+        vrefn = measure.environment("SIGNOFF_VREFN")
         centre = (vrefp + vrefn) / 2
 
         times = trace("time")

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -87,22 +86,10 @@ def settling(times, vod, read, spacing=SPACING):
 # Entry
 # ------------------------------------------------------------------------------
 
-def _environment(name):
-    if name not in os.environ:
-        raise ValueError(f"{name} is not set")
-    return float(os.environ[name])
-
-
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
-        names, data = measure.read_wrdata(path)
-        column = {name.lower(): k for k, name in enumerate(names)}
-
-        def trace(name):
-            if name not in column:
-                raise ValueError(f"{path}: column {name} missing")
-            return data[:, column[name]]
+        trace = measure.traces(path)
 
         times = trace("time")
         read = FIRST_READ + PERIOD * np.arange(LEVELS.size)
@@ -112,9 +99,9 @@ def main(argv):
         def at(name):
             return np.interp(read, times, trace(name))
 
-        vdd = _environment("SIGNOFF_VDD")
-        vrefp = _environment("SIGNOFF_VREFP")
-        vrefn = _environment("SIGNOFF_VREFN")
+        vdd = measure.environment("SIGNOFF_VDD")
+        vrefp = measure.environment("SIGNOFF_VREFP")
+        vrefn = measure.environment("SIGNOFF_VREFN")
         step = 2 * (vrefp - vrefn) / 32
         bits = [trace(f"v(f{m})") for m in range(FINE)]
 
