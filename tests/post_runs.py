@@ -29,3 +29,13 @@ def run_post(module, directory, argv=(), **overrides):
             environment[name] = value
     return subprocess.run([sys.executable, "-m", module, *argv], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
+
+
+def run_module(module, directory, cwd=ROOT):
+    """Run a post script with SIGNOFF_DIR set to directory, or unset for None."""
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    environment.pop("SIGNOFF_DIR", None)
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, "-m", module], cwd=cwd,
+                          env=environment, capture_output=True, text=True)

@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import os
-import subprocess
-import sys
 
 import pytest
 
+import post_runs
 from meadow.post import cost
 
 
@@ -36,12 +35,7 @@ def run(path, capsys):
 
 
 def run_module(directory, cwd=ROOT):
-    environment = dict(os.environ, PYTHONPATH=ROOT)
-    environment.pop("SIGNOFF_DIR", None)
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "meadow.post.cost"], cwd=cwd,
-                          env=environment, capture_output=True, text=True)
+    return post_runs.run_module("meadow.post.cost", directory, cwd)
 
 
 def assert_fails(status, out, err, text=""):

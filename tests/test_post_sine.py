@@ -4,14 +4,13 @@
 
 import math
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from chain_records import garble, write_codes
 from meadow.post import sine
+import post_runs
 from post_runs import figure
 
 
@@ -40,12 +39,7 @@ def run(path, capsys):
 
 
 def run_module(directory, cwd=ROOT):
-    environment = dict(os.environ, PYTHONPATH=ROOT)
-    environment.pop("SIGNOFF_DIR", None)
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, "-m", "meadow.post.sine"], cwd=cwd,
-                          env=environment, capture_output=True, text=True)
+    return post_runs.run_module("meadow.post.sine", directory, cwd)
 
 
 def printed_codes(output):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from meadow.post import wake
+from chain_records import steps
 from post_runs import figure
 
 
@@ -36,18 +37,6 @@ VIN        = (CODE - 127.5) * LSB
 
 def falls(end=END):
     return FIRST_FALL + PERIOD * np.arange(int((end - FIRST_FALL) / PERIOD) + 1)
-
-
-def steps(times, events, initial):
-    """Waveform that moves to each (time, level) of events."""
-    points_t, points_v, level = [0.0], [initial], initial
-    for time, new in sorted(events):
-        points_t += [time - STEP, time + STEP]
-        points_v += [level, new]
-        level = new
-    points_t.append(times[-1] + STEP)
-    points_v.append(level)
-    return np.interp(times, points_t, points_v)
 
 
 def clock(times):
