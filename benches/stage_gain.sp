@@ -78,8 +78,8 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(vlk) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+save v(clk) v(pd) v(vlk) v(xamp.mtp) v(xamp.mtn) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 tran 250p 1510n
-wrdata stage_gain.dat v(clk) v(pd) v(vlk) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+wrdata stage_gain.dat v(clk) v(pd) v(vlk) v(xamp.mtp) v(xamp.mtn) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 .endc
 .end
