@@ -664,3 +664,141 @@ continuous lock, would be missed, so the continuous lock stays in the
 converter and the sampled lock is kept in the project's history (commit
 "Sampled gain lock at four corners, master against main stage not
 matched").
+
+47. Sampled lock: master's resistors short of four main units
+=============================================================
+
+Each resistor of the master was one rppd unit of half the main unit's
+width and twice its length. The kit's rppd adds a contact head of
+35 Ohm um at each end and widens the body by 12 nm, and neither scales
+with the body, so at tt_1v20_27 one 0.5u by 11u unit measured 5726 Ohm
+against 5932 Ohm for four main units (3.5% low) and the long sense unit
+20.45 kOhm against 20.83 kOhm (1.8% low). The master's DC gain was 1.55%
+below the main stage's at tt_1v20_27, 1.62% at ss_1v08_85 and 1.87% at
+ss_1v08_0 on the same bias (scratch DC comparison of the two cores).
+
+Every master resistor is now two half-width units in series, each as
+long as the main unit times 0.512/1.012 (5.565 um and 20.24 um). Heads and
+body are then both exactly four times the main unit's at every corner and
+temperature, and the area stays that of one main unit. In the same DC
+comparison the two DC gains agree within 0.001% and the output common
+modes within 0.01 mV at tt_1v20_27 and ss_1v08_0.
+
+48. Sampled lock: master's devices larger than a quarter
+========================================================
+
+The master's alpha was 1.3% below the main stage's at tt_1v20_27 and 1.5%
+at ss_1v08_0 (stage_gain, its top plates read at the same instant as the
+main ones). With the top plates floating and the bottom plates driven at
+300 kHz (scratch AC deck at tt_1v20_27), the main stage's alpha was 0.7501
+and the master's 0.7357. Removing pieces one at a time placed the excess
+as follows.
+
+.. list-table:: Master's top-plate capacitance in excess of a quarter of the main stage's, tt_1v20_27
+   :header-rows: 1
+
+   * - Part
+     - Excess, % of the master's 64 fF
+   * - pair (one 6u device with three fingers against a quarter of one 24u device with twelve)
+     - 1.7
+   * - top-plate short (one finger against two and four)
+     - 0.9
+   * - common-mode switches (0.3u against 0.25u)
+     - 0.1
+
+The kit's models give each device a share of capacitance that does not
+follow its finger count: a 6u device with three fingers had 5.1% more
+gate-drain and 4.0% more gate-source capacitance than a quarter of a 24u
+device with twelve at the pair's operating point. Every transistor of the
+main core is therefore four repeated instances of the master's device,
+and the master's top-plate short keeps the main short's finger counts at a
+quarter of the width, with 0.25u common-mode switches. The AC deck then
+gives 0.7413 for the main stage and 0.7401 for the master at tt_1v20_27, and
+0.7625 against 0.7613 at ss_1v08_0. The remaining 0.16% is the
+perimeter of the master's narrower switch diffusions. The main stage's own
+alpha falls by 1.2% with the larger pair capacitance, which the lock
+takes up.
+
+49. Sampled lock: first reading kicked by C1 after the hold
+===========================================================
+
+C1's plates on the X side float while X holds. They followed the master's
+outputs back to zero when the tracking phase shorted them, and at the
+reset came back to VCM through the 0.3 um hold switches, which kicked the
+released outputs by 105 mV at tt_1v20_27 and 68 mV at ss_1v08_0. The slow
+return was still under way at the next first reading, which then carried
+3.1 mV at tt_1v20_27 and 17.5 mV at ss_1v08_0, 1.2% and 6.5% of the step,
+and the lock read the master that much low (stage_gain). Holding the
+short for an RC delay past the reset halved the kick at tt_1v20_27 but
+left the first reading at ss_1v08_0 unchanged, because the hold switches
+are weakest there.
+
+Those plates are now clamped to VCM by a 1 um / 2 um gate while X holds,
+so they meet X at VCM at the reset and nothing moves. The first reading
+fell from 18 mV to -0.35 mV at ss_1v08_0 (scratch clocked deck, VLK held).
+
+50. Sampled lock: master against main stage after entries 47 to 49
+==================================================================
+
+The following table gives the master's step against the main stage's gain
+at the same reads (stage_gain, schematic). The lock did not settle at any
+corner, so the stage gain drifts during the staircase. The second column
+is therefore the mean of the master's nine staircase reads, which the
+straight-line fit also centres, and the first the mean of the last six
+master steps over stage_gain / 8. The post script stopped at ss_1v08_85 and
+ss_1v08_0 because the master's step did not settle, and these figures were
+taken from the same records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last six reads
+     - Staircase reads
+     - Main stage's +/-30 mV chord over its fitted gain
+     - Before entries 47 to 49 (last six reads)
+   * - tt_1v20_27
+     - 1.0065
+     - 1.0097
+     - 1.0082
+     - 0.9713
+   * - ss_1v08_85
+     - 1.0246
+     - 1.0188
+     - 1.0167
+     - 0.94 (entry 46)
+   * - ss_1v08_0
+     - 1.0052
+     - 0.9916
+     - 1.0117
+     - 0.9022
+   * - ff_1v32_0
+     - 1.0052
+     - 1.0075
+     - 1.0072
+     - 0.97 (entry 46)
+
+The fourth column is a term of the measure, not of the master. The main
+stage compresses over the +/-60 mV staircase, so its fitted gain lies
+1.1 to 2.5% below its small-signal gain (most at ss_1v08_85), while the
+master's step of 31.25 mV sits near the middle of that range. Against
+the main stage's chord over the same swing, the master is within 0.2% at
+tt_1v20_27, ss_1v08_85 and ff_1v32_0. It was not fixed, because it comes
+from the choice of the lock's step and not from the master.
+
+At ss_1v08_0 the master is still about 2% low against that chord, because
+its output settles with tau of 8 to 8.4 ns against 4.8 ns for the main
+stage (2.3% of settling loss against 0.5%). The cause is C1: its plates
+on the X side reach X only through the 0.3 um / 0.6 um hold switches,
+which at mid-rail and ss_1v08_0 leave those plates 21 mV apart from X at
+the read (scratch clocked deck, VLK held). The master's outputs then carry
+C1 behind a slow series resistance, and X itself lags. With 1 um / 2 um
+hold switches tau fell from 9.5 to 7.1 ns and the master's amplifier gain
+rose from 11.63 to 11.88 against 11.71 for the main stage, but the first
+reading moved to -3.0 mV, so the master then read 1.2% high. That version
+was not kept, and the hold switches and the first reading's new offset
+are still open. Neither the sense string (its rppd units replaced by plain
+resistors) nor the bottom plates (within 0.04% of the tap step at the
+read) explain the slow master, and a 3 um / 6 um reference gate in the
+master's units raised its output common mode at the read by 90 mV, so it
+was not kept either.
