@@ -737,7 +737,28 @@ Those plates are now clamped to VCM by a 1 um / 2 um gate while X holds,
 so they meet X at VCM at the reset and nothing moves. The first reading
 fell from 18 mV to -0.35 mV at ss_1v08_0 (scratch clocked deck, VLK held).
 
-50. Sampled lock: master against main stage after entries 47 to 49
+50. Sampled lock: C1 behind weak hold switches slowed the master
+================================================================
+
+With entries 47 to 49 in place the master still settled with tau of 8 to
+8.4 ns at ss_1v08_0 against 4.8 ns for the main stage (2.3% of settling
+loss against 0.5%), about 2% low, while at tt_1v20_27 the two settled
+alike. C1's plates on the X side reach X only through the hold switches,
+and at 0.3 um / 0.6 um, mid-rail and ss_1v08_0 those plates stood 21 mV
+apart from X at the read (scratch clocked deck, VLK held). The master's
+outputs thus carried C1 behind a slow series resistance. Neither the sense
+string (its rppd units replaced by plain resistors) nor the bottom plates
+(within 0.04% of the tap step at the read) explained it, and a 3 um / 6 um
+reference gate in the master's units raised its output common mode at the
+read by 90 mV, so it was not kept.
+
+The hold switches are now 1 um / 2 um. The master's tau at ss_1v08_0 fell
+to 5.5 ns at the reads (stage_gain). In the clocked deck with VLK held the
+first reading then moved to -3 mV, but that came from the error that X
+held (46 mV with VLK held off its balance) through the slow reset of X,
+and it goes with the lock's error.
+
+51. Sampled lock: master against main stage after entries 47 to 50
 ==================================================================
 
 The following table gives the master's step against the main stage's gain
@@ -745,9 +766,9 @@ at the same reads (stage_gain, schematic). The lock did not settle at any
 corner, so the stage gain drifts during the staircase. The second column
 is therefore the mean of the master's nine staircase reads, which the
 straight-line fit also centres, and the first the mean of the last six
-master steps over stage_gain / 8. The post script stopped at ss_1v08_85 and
-ss_1v08_0 because the master's step did not settle, and these figures were
-taken from the same records.
+master steps over stage_gain / 8. Where the post script stopped because
+the master's step did not settle, the figures were taken from the same
+records.
 
 .. list-table::
    :header-rows: 1
@@ -756,49 +777,38 @@ taken from the same records.
      - Last six reads
      - Staircase reads
      - Main stage's +/-30 mV chord over its fitted gain
-     - Before entries 47 to 49 (last six reads)
+     - Before entries 47 to 50 (last six reads)
    * - tt_1v20_27
-     - 1.0065
-     - 1.0097
+     - 1.0063
+     - 1.0096
      - 1.0082
      - 0.9713
    * - ss_1v08_85
-     - 1.0246
-     - 1.0188
-     - 1.0167
+     - 1.0275
+     - 1.0228
+     - 1.0148
      - 0.94 (entry 46)
    * - ss_1v08_0
-     - 1.0052
-     - 0.9916
-     - 1.0117
+     - 1.0266
+     - 1.0115
+     - 1.0095
      - 0.9022
    * - ff_1v32_0
-     - 1.0052
-     - 1.0075
+     - 1.0053
+     - 1.0076
      - 1.0072
      - 0.97 (entry 46)
 
 The fourth column is a term of the measure, not of the master. The main
 stage compresses over the +/-60 mV staircase, so its fitted gain lies
-1.1 to 2.5% below its small-signal gain (most at ss_1v08_85), while the
-master's step of 31.25 mV sits near the middle of that range. Against
-the main stage's chord over the same swing, the master is within 0.2% at
-tt_1v20_27, ss_1v08_85 and ff_1v32_0. It was not fixed, because it comes
-from the choice of the lock's step and not from the master.
+about 1 to 2.5% below its small-signal gain, while the master's step of
+31.25 mV sits near the middle of that range. Against the main stage's
+chord over the same swing the master is within 0.2% at tt_1v20_27, ss_1v08_0 and ff_1v32_0 and 0.8% high at ss_1v08_85, where the 0.3 um / 0.6 um hold switches had left it within 0.2%.
+The compression was not fixed, because it comes from the choice of the
+lock's step and not from the master.
 
-At ss_1v08_0 the master is still about 2% low against that chord, because
-its output settles with tau of 8 to 8.4 ns against 4.8 ns for the main
-stage (2.3% of settling loss against 0.5%). The cause is C1: its plates
-on the X side reach X only through the 0.3 um / 0.6 um hold switches,
-which at mid-rail and ss_1v08_0 leave those plates 21 mV apart from X at
-the read (scratch clocked deck, VLK held). The master's outputs then carry
-C1 behind a slow series resistance, and X itself lags. With 1 um / 2 um
-hold switches tau fell from 9.5 to 7.1 ns and the master's amplifier gain
-rose from 11.63 to 11.88 against 11.71 for the main stage, but the first
-reading moved to -3.0 mV, so the master then read 1.2% high. That version
-was not kept, and the hold switches and the first reading's new offset
-are still open. Neither the sense string (its rppd units replaced by plain
-resistors) nor the bottom plates (within 0.04% of the tap step at the
-read) explain the slow master, and a 3 um / 6 um reference gate in the
-master's units raised its output common mode at the read by 90 mV, so it
-was not kept either.
+The lock itself did not settle within the record at any corner
+(lock_settle 950 and 1050 ns at ff_1v32_0 and tt_1v20_27, and the post script stopped at the slow corners). At ss_1v08_0 it
+fell to a stage gain of 6.40 after the large steps and was still climbing
+by about 1% a conversion at the last reads, so the small steps leave the
+stage gain far from its target after a large overshoot.
