@@ -694,3 +694,155 @@ its clock buffer (make crossings). Its clock source drove the buffer's
 input directly. With the 50 Ohm source and 20 fF of the other benches the
 deck runs at the three crossings and the four corners, and the thresholds
 at tt_1v20_27 did not move.
+
+49. Sampled lock: master's resistors short of four main units
+=============================================================
+
+Each resistor of the master was one rppd unit of half the main unit's
+width and twice its length. The kit's rppd adds a contact head of
+35 Ohm um at each end and widens the body by 12 nm, and neither scales
+with the body, so at tt_1v20_27 one 0.5u by 11u unit measured 5726 Ohm
+against 5932 Ohm for four main units (3.5% low) and the long sense unit
+20.45 kOhm against 20.83 kOhm (1.8% low). The master's DC gain was 1.55%
+below the main stage's at tt_1v20_27, 1.62% at ss_1v08_85 and 1.87% at
+ss_1v08_0 on the same bias (scratch DC comparison of the two cores).
+
+Every master resistor is now two half-width units in series, each as
+long as the main unit times 0.512/1.012 (5.565 um and 20.24 um). Heads and
+body are then both exactly four times the main unit's at every corner and
+temperature, and the area stays that of one main unit. In the same DC
+comparison the two DC gains agree within 0.001% and the output common
+modes within 0.01 mV at tt_1v20_27 and ss_1v08_0.
+
+50. Sampled lock: master's devices larger than a quarter
+========================================================
+
+The master's alpha was 1.3% below the main stage's at tt_1v20_27 and 1.5%
+at ss_1v08_0 (stage_gain, its top plates read at the same instant as the
+main ones). With the top plates floating and the bottom plates driven at
+300 kHz (scratch AC deck at tt_1v20_27), the main stage's alpha was 0.7501
+and the master's 0.7357. Removing pieces one at a time placed the excess
+as follows.
+
+.. list-table:: Master's top-plate capacitance in excess of a quarter of the main stage's, tt_1v20_27
+   :header-rows: 1
+
+   * - Part
+     - Excess, % of the master's 64 fF
+   * - pair (one 6u device with three fingers against a quarter of one 24u device with twelve)
+     - 1.7
+   * - top-plate short (one finger against two and four)
+     - 0.9
+   * - common-mode switches (0.3u against 0.25u)
+     - 0.1
+
+The kit's models give each device a share of capacitance that does not
+follow its finger count: a 6u device with three fingers had 5.1% more
+gate-drain and 4.0% more gate-source capacitance than a quarter of a 24u
+device with twelve at the pair's operating point. Every transistor of the
+main core is therefore four repeated instances of the master's device,
+and the master's top-plate short keeps the main short's finger counts at a
+quarter of the width, with 0.25u common-mode switches. The AC deck then
+gives 0.7413 for the main stage and 0.7401 for the master at tt_1v20_27, and
+0.7625 against 0.7613 at ss_1v08_0. The remaining 0.16% is the
+perimeter of the master's narrower switch diffusions. The main stage's own
+alpha falls by 1.2% with the larger pair capacitance, which the lock
+takes up.
+
+51. Sampled lock: first reading kicked by C1 after the hold
+===========================================================
+
+C1's plates on the X side float while X holds. They followed the master's
+outputs back to zero when the tracking phase shorted them, and at the
+reset came back to VCM through the 0.3 um hold switches, which kicked the
+released outputs by 105 mV at tt_1v20_27 and 68 mV at ss_1v08_0. The slow
+return was still under way at the next first reading, which then carried
+3.1 mV at tt_1v20_27 and 17.5 mV at ss_1v08_0, 1.2% and 6.5% of the step,
+and the lock read the master that much low (stage_gain). Holding the
+short for an RC delay past the reset halved the kick at tt_1v20_27 but
+left the first reading at ss_1v08_0 unchanged, because the hold switches
+are weakest there.
+
+Those plates are now clamped to VCM by a 1 um / 2 um gate while X holds,
+so they meet X at VCM at the reset and nothing moves. The first reading
+fell from 18 mV to -0.35 mV at ss_1v08_0 (scratch clocked deck, VLK held).
+
+52. Sampled lock: C1 behind weak hold switches slowed the master
+================================================================
+
+With entries 49 to 51 in place the master still settled with tau of 8 to
+8.4 ns at ss_1v08_0 against 4.8 ns for the main stage (2.3% of settling
+loss against 0.5%), about 2% low, while at tt_1v20_27 the two settled
+alike. C1's plates on the X side reach X only through the hold switches,
+and at 0.3 um / 0.6 um, mid-rail and ss_1v08_0 those plates stood 21 mV
+apart from X at the read (scratch clocked deck, VLK held). The master's
+outputs thus carried C1 behind a slow series resistance. Neither the sense
+string (its rppd units replaced by plain resistors) nor the bottom plates
+(within 0.04% of the tap step at the read) explained it, and a 3 um / 6 um
+reference gate in the master's units raised its output common mode at the
+read by 90 mV, so it was not kept.
+
+The hold switches are now 1 um / 2 um. The master's tau at ss_1v08_0 fell
+to 5.5 ns at the reads (stage_gain). In the clocked deck with VLK held the
+first reading then moved to -3 mV, but that came from the error that X
+held (46 mV with VLK held off its balance) through the slow reset of X,
+and it goes with the lock's error.
+
+53. Sampled lock: master against main stage after entries 49 to 52
+==================================================================
+
+The following table gives the master's step against the main stage's gain
+at the same reads (stage_gain, schematic). The lock did not settle at any
+corner, so the stage gain drifts during the staircase. The second column
+is therefore the mean of the master's nine staircase reads, which the
+straight-line fit also centres, and the first the mean of the last six
+master steps over stage_gain / 8. Where the post script stopped because
+the master's step did not settle, the figures were taken from the same
+records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last six reads
+     - Staircase reads
+     - Main stage's +/-30 mV chord over its fitted gain
+     - Before entries 49 to 52 (last six reads)
+   * - tt_1v20_27
+     - 1.0063
+     - 1.0096
+     - 1.0082
+     - 0.9713
+   * - ss_1v08_85
+     - 1.0275
+     - 1.0228
+     - 1.0148
+     - 0.94 (entry 46)
+   * - ss_1v08_0
+     - 1.0266
+     - 1.0115
+     - 1.0095
+     - 0.9022
+   * - ff_1v32_0
+     - 1.0053
+     - 1.0076
+     - 1.0072
+     - 0.97 (entry 46)
+
+The fourth column is a term of the measure, not of the master. The main
+stage compresses over the +/-60 mV staircase, so its fitted gain lies
+about 1 to 2.5% below its small-signal gain, while the master's step of
+31.25 mV sits near the middle of that range. Against the main stage's
+chord over the same swing the master is within 0.2% at tt_1v20_27, ss_1v08_0 and ff_1v32_0 and 0.8% high at ss_1v08_85, where the 0.3 um / 0.6 um hold switches had left it within 0.2%.
+The compression was not fixed, because it comes from the choice of the
+lock's step and not from the master.
+
+The lock itself did not settle within the record at any corner
+(lock_settle 950 and 1050 ns at ff_1v32_0 and tt_1v20_27, and the post script stopped at the slow corners). At ss_1v08_0 it
+fell to a stage gain of 6.40 after the large steps and was still climbing
+by about 1% a conversion at the last reads, so the small steps leave the
+stage gain far from its target after a large overshoot.
+
+The circuit of entries 49 to 53 is the commit "Gain lock: 1 um / 2 um hold
+switches, so C1 reaches X as the master settles" in the project's history.
+The converter still carries the continuous lock.
