@@ -318,8 +318,9 @@ continuous lock. The findings and where each stands follow.
      - breaks the stage gain on part of the population
      - A clocked master read at the end of tracking and when the fine
        flash fires, so its offset and the lock amplifier's cancel. Built
-       (failure notes 43 to 46) but not in the converter, because the
-       master's step lies 3 to 9% below the main stage's gain.
+       (failure notes 43 to 46 and 49 to 53) but not in the converter: its
+       master now copies the main stage within 0.2 to 0.8%, but the loop
+       does not settle within the wake budget yet.
      - stage gain over 20 samples at tt_1v20_27 and ss_1v08_85
      - no
    * - 27
@@ -327,9 +328,9 @@ continuous lock. The findings and where each stands follow.
        7.47 and 8.44 at the crossings.
      - misses transfer_error at the crossings
      - The sampled master takes its input through four DAC units a side
-       and is read when the fine flash fires. Its alpha came within 1.5%
-       of the main stage's once the top-plate short was scaled by junction
-       area.
+       and is read when the fine flash fires. Its alpha came within 0.16%
+       of the main stage's once every main-core device was four copies of
+       the master's and the top-plate short kept the main finger counts.
      - stage_gain at the corners and crossings
      - no
    * - 28
