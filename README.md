@@ -59,23 +59,23 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of ee8c92a, whose circuits are those of
-c60017f (27.6 min on eight cores, 80 tests passed, SIGNOFF OPEN with 17 of
-23 items passed, every miss on the pending list; the figures equal those of
-the run before it on 8a3f4aa). No block is
-drawn yet, and the error-and-noise model is not built yet.
+of one `.ci/run` on a clean clone of 7d3622a (35.5 min on eight cores
+shared with one other simulation, 210 tests passed, SIGNOFF OPEN with 17 of
+23 items passed, every miss on the pending list). Its circuits are those of
+c60017f, apart from the logic's wake count of 15 and its two lock controls.
+No block is drawn yet, and the error-and-noise model is not built yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
 | convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.88 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 45.07 ss_1v08_85, 45.63 ff_1v32_0 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.182 LSB | ss_1v08_0 | 0 tt, 0.948 ss_1v08_85, 1.15 ff_1v32_0 | no |
-| wake_up, release to DV and settled codes | at most 1000 ns | 818.1 ns | every corner | | yes |
-| wake_flagged, codes flagged valid but off by more than 1 LSB (project row) | 0 | 0 | every corner | | yes |
+| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 45.07 ss_1v08_85, 45.88 ff_1v32_0 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.182 LSB | ss_1v08_0 | 0 tt, 1.132 ff_1v32_0; ss_1v08_85 stopped with 'timestep too small' at 2.96 us | no |
+| wake_up, release to DV and codes within 1 LSB of the input's code | at most 1000 ns | 868 ns | every corner | | yes |
+| wake_flagged, codes flagged valid but more than 1 LSB from the input's code (project row) | 0 | 0 | every corner | | yes |
 | active_power | at most 1.6 mW | 0.748 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
 | ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.37 dBc | ss_1v08_85 | -56.03 tt, -51.69 ss_1v08_0, -57.51 ff_1v32_0 | yes |
-| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, 1 sample stops in the clock buffer | | no |
+| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, sample 14 stops in the clock buffer | | no |
 | bias_start | at most 1000 ns | 979.5 ns | ss_1v08_85 | 551.5 tt, 628.5 ss_1v08_0, 436.5 ff_1v32_0 | yes |
 | cm_loop_margin, output common-mode loop | at least 60 deg | 64.34 deg | ss_1v08_0 | 65.1 tt, 67.9 ss_1v08_85, 69.2 ff_1v32_0 | yes |
 | lock_margin, gain lock (project row) | at least 60 deg | 65.55 deg | ss_1v08_0 | 67.4 tt, 94.4 ss_1v08_85, 71.1 ff_1v32_0 | yes |
@@ -86,7 +86,7 @@ drawn yet, and the error-and-noise model is not built yet.
 | sndr_model | at least 46 dB | not built | | | no |
 | model_agreement | at most 0.3 LSB | not built | | | no |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
-| logic_setup_slack, logic_hold_slack | at least 0 | 9.061 ns, 0.141 ns | the flow's slow and fast corners | | yes |
+| logic_setup_slack, logic_hold_slack | at least 0 | 9.085 ns, 0.161 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
 
 The wake bench converts the centre of code 252, whose residue of 12.5 LSB
