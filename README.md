@@ -119,6 +119,7 @@ ra_hd3 and stage_gain of the same run (schematic).
 | tau from the AC response, ns (ra_gain) | 3.30 | 3.33 | 3.26 | 3.11 |
 | gain lock's static error, % (ra_gain lock_error_pct) | 1.23 | 0.71 | 0.78 | 1.42 |
 | output common-mode error, mV (ra_gain) | -0.08 | -3.51 | -0.29 | 2.39 |
+| output common mode against the ladder centre when the fine flash fires, mean of the nine reads, mV (stage_gain decision_cm_mv) | -44.76 | -49.63 | -43.24 | -38.70 |
 | transistor share of the output conductance, % (ra_gain) | 5.3 | 6.6 | 4.4 | 4.5 |
 | smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.2 pair | 0.6 cascode | -50.0 pair | -19.3 pair |
 
