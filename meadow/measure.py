@@ -336,7 +336,8 @@ def flagged_bad(codes, dv, expected, tolerance=1):
 
 
 def worst(values, key="max"):
-    """Worst of a list of values, the largest (max) or the smallest (min)."""
+    """Worst of a list of values: the largest (max), the smallest (min), or
+    the one of largest magnitude with its sign (abs)."""
     values = [float(value) for value in values]
     if not values:
         raise ValueError("no values")
@@ -346,4 +347,6 @@ def worst(values, key="max"):
         return max(values)
     if key == "min":
         return min(values)
-    raise ValueError(f"key must be max or min, not {key!r}")
+    if key == "abs":
+        return max(values, key=abs)
+    raise ValueError(f"key must be max, min or abs, not {key!r}")

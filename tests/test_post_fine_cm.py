@@ -6,8 +6,9 @@
 import numpy as np
 import pytest
 
-from meadow.post import fine_cm
 import post_runs
+from meadow import measure
+from meadow.post import fine_cm
 from post_runs import figure
 
 
@@ -276,10 +277,10 @@ def test_worst_scale_error_in_either_order(tmp_path):
 
 
 def test_worst_of_values():
-    assert fine_cm.worst([1.0, -3.0, 2.0]) == -3.0
-    assert fine_cm.worst([-1.0, 3.0, -2.0]) == 3.0
+    assert measure.worst([1.0, -3.0, 2.0], "abs") == -3.0
+    assert measure.worst([-1.0, 3.0, -2.0], "abs") == 3.0
     with pytest.raises(ValueError):
-        fine_cm.worst([])
+        measure.worst([], "abs")
 
 
 # ------------------------------------------------------------------------------

@@ -39,15 +39,6 @@ BAND_LIMIT   = 10e-3
 # Thresholds
 # ------------------------------------------------------------------------------
 
-def clock_rises(times, clock, threshold):
-    """Instants where the clock crosses threshold upward."""
-    times = np.asarray(times, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    index = np.nonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))[0]
-    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
 def threshold(vd, decided):
     """Threshold and mixed band (V) of decisions taken at inputs vd.
 
@@ -68,14 +59,6 @@ def threshold(vd, decided):
         raise ValueError(f"decisions mixed over {1e3 * band:.2f} mV, more than "
                          f"{1e3 * BAND_LIMIT:.1f} mV")
     return (top_low + bottom_high) / 2, band
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = [float(value) for value in values]
-    if not values:
-        raise ValueError("no values")
-    return max(values, key=abs)
 
 
 def _fixed(value):
@@ -103,7 +86,7 @@ def main(argv):
         centre = (vrefp + vrefn) / 2
 
         times = trace("time")
-        rises = clock_rises(times, trace("v(clk)"), vdd / 2)
+        rises, _ = measure.edges(times, trace("v(clk)"), vdd / 2)
         rises = rises[rises + DECISION <= times[-1]]
         if rises.size == 0:
             raise ValueError(f"{path}: no CLK rise with a decision after it")
@@ -140,7 +123,7 @@ def main(argv):
         for m in COMPARATORS:
             centred, low, minus, plus = thresholds[m]
             shift_low[m] = low - centred
-            shift_3sigma[m] = worst([minus - centred, plus - centred])
+            shift_3sigma[m] = measure.worst([minus - centred, plus - centred], "abs")
         scale = {m: 100.0 / ideal_threshold(m, vrefp, vrefn) for m in SCALED}
     except ValueError as error:
         print(f"fine_cm: {error}", file=sys.stderr)
@@ -156,11 +139,10 @@ def main(argv):
         if m in scale:
             print(f"comp{m}_shift_pct = {_fixed(scale[m] * shift_low[m])}")
             print(f"comp{m}_shift_3sigma_pct = {_fixed(scale[m] * shift_3sigma[m])}")
-    print(f"cm_shift_mv = {_fixed(1e3 * abs(worst(shift_low.values())))}")
-    print(f"cm_shift_3sigma_mv = {_fixed(1e3 * abs(worst(shift_3sigma.values())))}")
-    print(f"cm_shift_pct = {_fixed(abs(worst(scale[m] * shift_low[m] for m in SCALED)))}")
-    print(f"cm_shift_3sigma_pct = "
-          f"{_fixed(abs(worst(scale[m] * shift_3sigma[m] for m in SCALED)))}")
+    print(f"cm_shift_mv = {_fixed(1e3 * max(map(abs, shift_low.values())))}")
+    print(f"cm_shift_3sigma_mv = {_fixed(1e3 * max(map(abs, shift_3sigma.values())))}")
+    print(f"cm_shift_pct = {_fixed(max(abs(scale[m] * shift_low[m]) for m in SCALED))}")
+    print(f"cm_shift_3sigma_pct = {_fixed(max(abs(scale[m] * shift_3sigma[m]) for m in SCALED))}")
     print(f"mixed_band_mv = {_fixed(1e3 * max(bands))}")
     return 0
 
