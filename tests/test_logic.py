@@ -55,22 +55,30 @@ FAULTS = {
 }
 
 
+def run_planted(folder, replacements):
+    """The testbench's output on a copy of the RTL with each (original, planted) swapped."""
+    source = (ROOT / "rtl" / "meadow_ctrl.sv").read_text()
+    for original, planted in replacements:
+        assert source.count(original) == 1, f"'{original}' is not in meadow_ctrl.sv once"
+        source = source.replace(original, planted)
+    (folder / "meadow_ctrl.sv").write_text(source)
+
+    image = folder / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(folder / "meadow_ctrl.sv"),
+                    str(ROOT / "rtl" / "tb_meadow_ctrl.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
 @pytest.mark.parametrize("fault", list(FAULTS))
 def test_logic_bench_catches_lock_fault(tmp_path, fault):
     original, planted, message = FAULTS[fault]
-    source = (ROOT / "rtl" / "meadow_ctrl.sv").read_text()
-    assert source.count(original) == 1, f"'{original}' is not in meadow_ctrl.sv once"
-    (tmp_path / "meadow_ctrl.sv").write_text(source.replace(original, planted))
-
-    image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "meadow_ctrl.sv"),
-                    str(ROOT / "rtl" / "tb_meadow_ctrl.sv")], check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    failures = [line for line in result.stdout.splitlines() if line.startswith("failures = ")]
-    assert len(failures) == 1 and int(failures[0].split()[-1]) > 0, result.stdout[-2000:]
-    assert message in result.stdout
+    output = run_planted(tmp_path, [(original, planted)])
+    failures = [line for line in output.splitlines() if line.startswith("failures = ")]
+    assert len(failures) == 1 and int(failures[0].split()[-1]) > 0, output[-2000:]
+    assert message in output
 
 
 # Each fault takes a comparator bank at the edge where its comparators fire.
@@ -101,20 +109,9 @@ def figure(text, name):
 
 @pytest.mark.parametrize("fault", list(CAPTURE_FAULTS))
 def test_logic_bench_catches_capture_at_wrong_edge(tmp_path, fault):
-    source = (ROOT / "rtl" / "meadow_ctrl.sv").read_text()
-    for original, planted in CAPTURE_FAULTS[fault]:
-        assert source.count(original) == 1, f"'{original}' is not in meadow_ctrl.sv once"
-        source = source.replace(original, planted)
-    (tmp_path / "meadow_ctrl.sv").write_text(source)
-
-    image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "meadow_ctrl.sv"),
-                    str(ROOT / "rtl" / "tb_meadow_ctrl.sv")], check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert figure(result.stdout, "failures") > 1000, result.stdout[-2000:]
-    assert figure(result.stdout, "unknown_outputs") > 1000, result.stdout[-2000:]
+    output = run_planted(tmp_path, CAPTURE_FAULTS[fault])
+    assert figure(output, "failures") > 1000, output[-2000:]
+    assert figure(output, "unknown_outputs") > 1000, output[-2000:]
 
 
 @pytest.mark.parametrize("setting", ["N_FAST=11", "N_FREEZE=0", "N_WAKE=11"])
