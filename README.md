@@ -131,14 +131,15 @@ the pair's own sources meet there.
 
 Over 20 fixed-seed mismatch samples (`signoff sim signoff/meadow.toml
 ra_gain --samples 20`, schematic) the output common-mode error has 3.85 mV
-sigma at tt_1v20_27 (run on c60017f, whose cells this commit carries) and
-3.83 mV at ss_1v08_85 (run on 9533633, before the power-down switches),
+sigma at tt_1v20_27 and 4.03 mV at ss_1v08_85 (both run on the cells of
+c60017f, which the converter still carries),
 against 5.11 and 5.45 mV for the amplifier's previous cut, 17.8 mV for the
 first cut's half-scale replica and 1.5 mV in the budget. A common-mode
 amplifier with four times the input area and a zero resistor brought it to
 2.32 and 2.56 mV but stopped the converter decks on clock edges, so it was
 not kept (failure note 42). The same samples spread the DC gain from 9.27 to
-13.58 (1.44 sigma about 10.5 at tt_1v20_27), because the master's input
+13.58 at tt_1v20_27 and from 8.23 to 12.19 at ss_1v08_85 (1.44 and 1.29
+sigma about 10.5), because the master's input
 offset falls on its 24.1 mV input; the gain lock holds the corners but not
 the population.
 
@@ -163,7 +164,9 @@ stage's gain over the corners, which would take the stage gain to 8.27 to
 the main stage (failure notes 43 to 46, signoff/pending).
 
 The fine comparators' thresholds follow the amplifier's output common mode
-(fine_cm, schematic, every corner). Comparator 8 moves by 0.7 to 1.75 mV
+(fine_cm, schematic, run at every corner on the bench of 3788c63 and
+again at tt_1v20_27 with the 50 Ohm clock source it now has, with the
+same thresholds). Comparator 8 moves by 0.7 to 1.75 mV
 and comparator 1 by 1.5 to 2.0 mV per mV of common-mode difference, so at
 the -48 mV measured when the fine flash fires comparator 8 lies 13.5 to
 33.7% of its threshold off, and 3 sigma of the output common-mode mismatch
