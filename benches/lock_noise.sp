@@ -70,15 +70,22 @@ btemp TEMPC 0 v = temper
 alterparam flashclk = 0
 reset
 
-* lock for 1.4 us, top plates read 0.2 ns before the last CLK rise
-save v(vlk) v(xdut.mtp) v(xdut.mtn)
+* lock for 1.4 us, last conversion read 0.2 ns before the CLK edges
+save v(vlk) v(xdut.mtp) v(xdut.mtn) v(xdut.mop) v(xdut.mon)
 tran 250p 1400n
 meas tran topp_v find v(xdut.mtp) at = 1359.8n
 meas tran topn_v find v(xdut.mtn) at = 1359.8n
+let master_out = v(xdut.mop) - v(xdut.mon)
+meas tran first_v find master_out at = 1334.8n
+meas tran second_v find master_out at = 1359.8n
 let vlk_v = v(vlk)[length(v(vlk)) - 1]
 let top_step_mv = 1000 * (topp_v - topn_v)
+let first_read_mv = 1000 * first_v
+let second_read_mv = 1000 * second_v
 echo "vlk_v = $&vlk_v"
 echo "top_step_mv = $&top_step_mv"
+echo "first_read_mv = $&first_read_mv"
+echo "second_read_mv = $&second_read_mv"
 
 * hold VLK and the top plates, lock off
 alterparam vlkhold = $&vlk_v
@@ -104,6 +111,7 @@ op
 let target_mv = 1000 * (v(ft24) - v(ft8))
 let hold_step_mv = 1000 * (v(xdut.mtp) - v(xdut.mtn))
 let read_step = (v(xdut.mop) - v(xdut.mon)) / (v(ft24) - v(ft8))
+let op_out_mv = 1000 * (v(xdut.mop) - v(xdut.mon))
 let temp_c = v(tempc)
 let ph2_v = v(ph2)
 let ph1e_v = v(ph1e)
@@ -111,6 +119,7 @@ echo "target_mv = $&target_mv"
 set target_mv = "$&target_mv"
 echo "hold_step_mv = $&hold_step_mv"
 echo "read_step = $&read_step"
+echo "op_out_mv = $&op_out_mv"
 echo "ph2_v = $&ph2_v"
 echo "ph1e_v = $&ph1e_v"
 set temp_c = "$&temp_c"
