@@ -99,7 +99,7 @@ def test_missing_log_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", lock_noise.FIGURES)
 def test_missing_figure_fails(tmp_path, capsys, name):
-    assert_fails(*run(write_log(tmp_path, {name: None}), capsys), f"found 0")
+    assert_fails(*run(write_log(tmp_path, {name: None}), capsys), "found 0")
 
 
 @pytest.mark.parametrize("value", ["1.9.2", "1.92%", "nan", "inf", "0", "-1.92"])
