@@ -49,7 +49,7 @@ def figure(output, name):
 
 # master steps over target after the release, settling from 0.8 to 1.002
 RELEASE   = 60e-9
-LOCK_RISE = 60e-9 + 50e-9 * np.arange(1, 28)
+LOCK_RISE = 60e-9 + 50e-9 * np.arange(1, 29)
 LOCK_STEP = 1.002 - 0.202 * np.exp(-np.arange(LOCK_RISE.size) / 1.5)
 TARGET    = 0.25
 
