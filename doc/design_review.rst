@@ -297,8 +297,9 @@ The rebuilt amplifier was reviewed again by reading residue_amp, ra_bias,
 their benches, the crossing results and the mismatch figures, and by a
 clean-clone CI run. The gain lock was then redesigned as a sampled loop
 (a clocked quarter-size master read by correlated double sampling). That
-design was built and run at the four corners, but its master does not
-copy the main stage closely enough yet, so the converter still carries the
+design was built and run at the four corners on a branch kept in the
+history, but its large steps stall short of the target and the loop does
+not settle within the wake budget yet, so the converter still carries the
 continuous lock. The findings and where each stands follow.
 
 .. list-table:: Findings on the rebuilt amplifier
@@ -318,9 +319,11 @@ continuous lock. The findings and where each stands follow.
      - breaks the stage gain on part of the population
      - A clocked master read at the end of tracking and when the fine
        flash fires, so its offset and the lock amplifier's cancel. Built
-       (failure notes 43 to 46 and 49 to 53) but not in the converter: its
-       master now copies the main stage within 0.2 to 0.8%, but the loop
-       does not settle within the wake budget yet.
+       (failure notes 43 to 46 and 49 to 56) but not in the converter: its
+       master copies the main stage within 0.2 to 0.8% and its reading
+       turns within +0.1 to +0.6% of the master's step, but its large
+       steps stall short and the loop does not settle within the wake
+       budget at ss_1v08_85.
      - stage gain over 20 samples at tt_1v20_27 and ss_1v08_85
      - no
    * - 27
@@ -337,11 +340,13 @@ continuous lock. The findings and where each stands follow.
      - The continuous lock's static error is 0.7 to 1.4% at the corners
        and 3.2% at ff with wcs passives.
      - uses the whole gain budget
-     - The sampled lock's own error (master step against its ladder
-       target) was 0.26% at tt_1v20_27 and 1.0% at ff_1v32_0 over the
-       staircase of stage_gain, with the small steps still moving.
-     - stage_gain lock_error_pct on the sampled-lock commit
-     - no
+     - The sampled lock's small steps hold the master's step at 0.996 to
+       1.015 of its target from 1000 to 1400 ns after a release at
+       tt_1v20_27, ss_1v08_0 and ff_1v32_0, swinging by about 0.6% with
+       the output common-mode loop's delay; at ss_1v08_85 it is still
+       rising through 0.989 (failure note 56).
+     - lock_run on the lock's branch
+     - on the branch
    * - 29
      - After a release the continuous lock winds up and needs 1179.5 ns at
        ss_1v08_85, and the wake bench's 4.5 LSB residue hides a 14% gain
@@ -376,8 +381,10 @@ continuous lock. The findings and where each stands follow.
      - Each sampled reading carries kT/C noise, about 1% of the step, so
        a step of one half would jitter the gain by about 0.7% rms.
      - costs SNDR unseen
-     - The sampled lock's small steps are single packets of about 0.1% of
-       gain chosen by a comparator. Its noise from .noise and a seeded
-       transient are not run yet.
-     - .noise of the reading
-     - no
+     - One reading carries 1.6 to 1.9% of the target in noise (.noise),
+       so the small step of 0.3 to 0.6% of gain leaves more than the
+       0.31 to 0.35% rms that a 0.1% packet would, against 0.1%; a packet
+       near 0.01% of gain is needed (failure note 57). The seeded
+       transient is not run.
+     - lock_noise on the lock's branch
+     - yes

@@ -846,3 +846,127 @@ stage gain far from its target after a large overshoot.
 The circuit of entries 49 to 53 is the commit "Gain lock: 1 um / 2 um hold
 switches, so C1 reaches X as the master settles" in the project's history.
 The converter still carries the continuous lock.
+
+54. Sampled lock: reset and target switches at mid-rail, ss_1v08_0
+===================================================================
+
+With the sampled lock of entries 49 to 53 at ss_1v08_0 the master's step
+was read at 0.66 to 0.78 of its target while X, the node pair that holds
+the step minus the target, stood 8 to 15 mV positive, so the lock moved
+VLK the wrong way (lock_run, then a scratch copy of it). X was reset to
+VCM through transmission gates, and at 1.08 V and 0 C both devices of a
+gate at 0.6 V barely conduct: X kept 15 mV after the reset. The hold had
+also grown to 19 ns of the 25 ns of CLKF, which left 6 ns for the reset,
+and C2's far plates came back to VCM 15 mV short through their 0.3 um /
+0.6 um gates, so the target was read 6% small.
+
+X is now reset to tap 24 through 6 um PMOS switches, C2's gates are 1 um
+/ 2 um, and the hold comes from four shorter RC delays (about 10 ns at
+tt_1v20_27, 14 ns at ss_1v08_0). In the lock_cell bench (the lock alone,
+with a stand-in master) X then follows the master's step minus the target
+at every corner, within 0.3 mV of its ideal value.
+
+55. Sampled lock: the reading disturbed inside the hold
+=======================================================
+
+Once X held the right value, the comparator still turned at +1.2% of gain
+at tt_1v20_27 in the amplifier (lock_run) against 0% against the
+stand-in master (lock_cell), and between +1 and +2% at ss_1v08_0 against
+the stand-in. Four causes were found, each with its fix:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Fix
+   * - C2's target was selected by PH2 or HOLD; in the lock_cell bench,
+       whose PH2 then fell before HOLD rose, C2 glitched towards VCM as X
+       was held, 40 mV on X
+     - a latch set by PH2 and cleared in the reset
+   * - the master's outputs were shorted early in the hold, before the
+       comparator fired, and the short kicked C1's plates and X
+     - the short starts after the comparator's clock
+   * - C1's plates on the X side were clamped to tap 24 while X held; the
+       master's output common mode falls by about 90 mV during its step,
+       so the clamp pulled both plates, and X drifted by 2.7 mV during the
+       hold at ff_1v32_0 (lock_cell with the common-mode fall)
+     - the plates are shorted to each other instead, which leaves their
+       common mode alone; X then held within 0.03 mV at every corner
+   * - Z took its reference while the preamplifier still recovered from
+       the kick of C2's return, 40 to 60 mV of Z offset at ss_1v08_0
+     - C2 returns to VCM once the reset conducts, and Z's reset runs on
+       to the bottom plates' opening (PH1 falling)
+
+After these fixes the small step turns over at +0.5% of the stand-in
+master's nominal step at tt_1v20_27, ss_1v08_85 and ff_1v32_0 and between
++0.5 and +1.0% at ss_1v08_0 (lock_cell on the lock's branch, commit
+"lock_cell post prints where the small step turns over"). The stand-in
+settles with tau of 4 ns, so its step at the read is 0.37% below nominal,
+and the comparator turns at +0.1% of the master's actual step, and +0.1
+to +0.6% at ss_1v08_0.
+
+56. Sampled lock: the large step stops short and is slow
+========================================================
+
+The large step comes from a gated transconductor on the preamplifier's
+first stage with a current mirror into VLK. In the lock_cell bench it moves
+VLK by -17 mV a window at zero error, so it crosses zero at +3.0 to +4.5%
+of gain at the four corners, where the stand-in master leaves VLK near
+0.9 V. In the amplifier, with VLK between 0.4 and 0.8 V, it stalls at
+0.975 of the target at tt_1v20_27 (lock_run). With a 17 uA tail and a
+window to the end of the hold, the first large step at ss_1v08_85 was
+-171 mV, and the output common mode fell to 0.30 V at VLK 0.26 V before
+the common-mode loop caught up. With 8.5 uA and a window that ends at the
+comparator's clock it no longer overshoots, but after the six large steps
+the master stood at 0.962 of its target at ss_1v08_0 and 0.923 at
+ss_1v08_85. VLK ends near 0.39 V at ss_1v08_0, 0.57 V at tt_1v20_27 and
+0.79 V at ff_1v32_0, and is still falling through 0.32 V at ss_1v08_85,
+against a start at VCM.
+
+The small steps then carry the lock (lock_run, commit "Gain lock benches:
+the lock against a stand-in master", release at 0 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master's step over target after the six large steps
+     - First read at or above 1.00
+     - Master's step from 1000 to 1400 ns
+   * - tt_1v20_27
+     - 0.980
+     - 950 ns
+     - 0.996 to 1.009
+   * - ss_1v08_0
+     - 0.962
+     - 850 ns
+     - 0.999 to 1.010
+   * - ss_1v08_85
+     - 0.923
+     - not within 1400 ns
+     - 0.959 to 0.989, rising
+   * - ff_1v32_0
+     - 1.003
+     - 750 ns
+     - 0.999 to 1.015
+
+Each small step is one packet of 3.5 to 5 mV up and 6.7 to 15.5 mV down
+on VLK, 0.3 to 0.6% of gain, and the output common-mode loop delays the
+master's answer by two to three conversions, so the loop swings by about
++/-0.6% about a mean within +0.5%. Neither the large step's offset nor
+its reach at the slow corners was fixed, so the converter keeps the
+continuous lock.
+
+57. Sampled lock: noise of one reading against the small step
+=============================================================
+
+A .noise analysis of the master at its locked operating point (lock_noise
+on the lock's branch, four corners) gives 3.9 to 4.8 mV rms for one
+reading after correlated double sampling, 1.6 to 1.9% of the 250 mV
+target: 1.95 to 2.62 mV of the master's own noise and 2.46 to 3.40 mV of
+its top plates' kT/C (80 to 92 fF a side) times its gain. A bang-bang
+loop with a packet of 0.1% of gain and that noise jitters the gain by
+0.31 to 0.35% rms from conversion to conversion (200,000 conversions,
+fixed seed), against 0.1%. A packet of about 0.01% of gain, or a linear
+step of about 1/150, would meet it, and the packet of entry 56 is three
+to six times larger than 0.1%.

@@ -156,13 +156,18 @@ alpha's, which the lock cannot see.
 
 A sampled gain lock, with a clocked quarter-size master behind four DAC
 units a side read at the end of tracking and when the fine flash fires,
-was built and run at the four corners (stage_gain, schematic, in commit
-"Sampled gain lock at four corners, master against main stage not
-matched"). Its own loop held the master's step within 0.26% of its ladder
-target at tt_1v20_27, but the master's step lay 3 to 9% below the main
-stage's gain over the corners, which would take the stage gain to 8.27 to
-9.10, so the converter keeps the continuous lock until the master copies
-the main stage (failure notes 43 to 46, signoff/pending).
+was built and run at the four corners on a branch kept in the project's
+history. Its master copies the main stage within 0.2 to 0.8% (failure
+notes 49 to 53). With the reading fixes of failure notes 54 and 55, its
+small steps hold the master's step between 0.996 and 1.015 of its ladder
+target from 1000 to 1400 ns after a release at tt_1v20_27, ss_1v08_0 and
+ff_1v32_0 (lock_run, schematic). Its large steps stop 2% short at
+tt_1v20_27 and reach only 0.923 of the target at ss_1v08_85 before the
+small steps take over, so that corner has not settled 1400 ns after the
+release (failure note 56). One reading carries 1.6 to 1.9% of noise, and
+the present small step would leave 0.31 to 0.35% rms of gain jitter
+against 0.1% (lock_noise, failure note 57). The converter keeps the
+continuous lock (signoff/pending, sampled_lock).
 
 The fine comparators' thresholds follow the amplifier's output common mode
 (fine_cm, schematic, run at every corner on the bench of 3788c63 and
