@@ -953,9 +953,21 @@ the lock against a stand-in master", release at 0 ns):
 Each small step is one packet of 3.5 to 5 mV up and 6.7 to 15.5 mV down
 on VLK, 0.3 to 0.6% of gain, and the output common-mode loop delays the
 master's answer by two to three conversions, so the loop swings by about
-+/-0.6% about a mean within +0.5%. Neither the large step's offset nor
-its reach at the slow corners was fixed, so the converter keeps the
-continuous lock.
++/-0.6% about a mean within +0.5%.
+
+Both faults of the large step come from its output stage. At zero error
+the mirror's diode node and VLK differ by 0.1 to 0.3 V, so the mirror
+device and the output device of the 0.5 um pair carry currents about 18%
+apart, 0.75 uA at VLK 0.9 V, and the output node, tied to the diode node
+between windows, shares its charge with VLK as the window opens, about
+8 mV at VLK 0.9 V (lock_cell, tt_1v20_27, the mirror's nodes saved in a
+copy of the deck). At ss_1v08_85 the settled VLK of about 0.3 V lies below
+the pair's common source (near 0.37 V), so the output device leaves
+saturation just where the lock must pull VLK down, and the steps shrink.
+Shorter transmission gates at the output (0.13 um) moved the zero
+crossing from +4.0 to +3.5% at tt_1v20_27, and dropping the tie to the
+diode node moved it to +4.3% (same deck). Neither fault was fixed, so the
+converter keeps the continuous lock.
 
 57. Sampled lock: noise of one reading against the small step
 =============================================================
