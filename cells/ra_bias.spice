@@ -43,7 +43,7 @@ xm6   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4
 * The 20 kOhm source strip bounds the lock's share, so a lock that runs
 * away cannot crush the cascodes.
 xm8   VCMI VLK  LS1  VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=25.16u ps=25.16u
-xrl1  LS0  LS1  VSS  rppd w=1u l=76u b=0
+xrl1  LS0  LS1  VSS  rppd w=1u l=38u b=0
 * supply switch: VLK rests at VCM in power-down, which would turn the
 * lock PMOS on into the pulled-down VCMI
 xm29  LS0  PD   VDDA VDDA sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
