@@ -298,8 +298,8 @@ their benches, the crossing results and the mismatch figures, and by a
 clean-clone CI run. The gain lock was then redesigned as a sampled loop
 (a clocked quarter-size master read by correlated double sampling). That
 design was built and run at the four corners on a branch kept in the
-history, but its large steps stall short of the target and the loop does
-not settle within the wake budget yet, so the converter still carries the
+history, but at ss_1v08_0 its large steps overshoot and the loop does not
+settle within the wake budget yet, so the converter still carries the
 continuous lock. The findings and where each stands follow.
 
 .. list-table:: Findings on the rebuilt amplifier
@@ -319,11 +319,11 @@ continuous lock. The findings and where each stands follow.
      - breaks the stage gain on part of the population
      - A clocked master read at the end of tracking and when the fine
        flash fires, so its offset and the lock amplifier's cancel. Built
-       (failure notes 43 to 46 and 49 to 56) but not in the converter: its
+       (failure notes 43 to 46 and 49 to 58) but not in the converter: its
        master copies the main stage within 0.2 to 0.8% and its reading
-       turns within +0.1 to +0.6% of the master's step, but its large
-       steps stall short and the loop does not settle within the wake
-       budget at ss_1v08_85.
+       turns within +0.1 to +0.6% of the master's step, but at ss_1v08_0
+       its large steps overshoot by 5.2%, and it needs 1000 to 1100 ns
+       after a release against the 700 ns of the wake budget.
      - stage gain over 20 samples at tt_1v20_27 and ss_1v08_85
      - no
    * - 27
@@ -340,12 +340,10 @@ continuous lock. The findings and where each stands follow.
      - The continuous lock's static error is 0.7 to 1.4% at the corners
        and 3.2% at ff with wcs passives.
      - uses the whole gain budget
-     - The sampled lock's small steps hold the master's step at 0.996 to
-       1.015 of its target from 1000 to 1400 ns after a release at
-       tt_1v20_27, ss_1v08_0 and ff_1v32_0, swinging by about 0.6% with
-       the output common-mode loop's delay; at ss_1v08_85 it is still
-       rising through 0.989 (failure note 56).
-     - lock_run on the lock's branch
+     - The sampled lock's error over the staircase of stage_gain is 0.066,
+       0.294 and -0.183% at tt_1v20_27, ss_1v08_85 and ff_1v32_0 and 2.95%
+       at ss_1v08_0, where the large steps overshoot (failure note 58).
+     - stage_gain and lock_run on the lock's branch
      - on the branch
    * - 29
      - After a release the continuous lock winds up and needs 1179.5 ns at

@@ -982,3 +982,70 @@ loop with a packet of 0.1% of gain and that noise jitters the gain by
 fixed seed), against 0.1%. A packet of about 0.01% of gain, or a linear
 step of about 1/150, would meet it, and the packet of entry 56 is three
 to six times larger than 0.1%.
+
+58. Sampled lock: VLK moved above the large step's pair
+=======================================================
+
+The lock PMOS's degeneration in ra_bias was halved (38 um of rppd
+against 76 um), so the lock works at a higher VLK, 0.48 V at ss_1v08_0,
+0.43 V at ss_1v08_85, 0.66 V at tt_1v20_27 and 0.85 V at ff_1v32_0,
+above the large step's common source. The integrator went from 0.5 pF to
+1 pF to keep the small step's share of gain, and the large step's tail
+from 8.5 to 17 uA (lock_run on the lock's branch, commit "Gain lock: lock
+PMOS degeneration halved and a 1 pF integrator", release at 0 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master's step over target after the six large steps
+     - Master's step from 1000 to 1400 ns
+   * - tt_1v20_27
+     - 0.989
+     - 0.9998 to 1.0025
+   * - ss_1v08_0
+     - 1.037
+     - 0.9972 to 1.0132
+   * - ss_1v08_85
+     - 0.971
+     - 0.9969 to 1.0042
+   * - ff_1v32_0
+     - 0.998
+     - 0.9946 to 1.0077
+
+A 12.75 uA tail took the overshoot at ss_1v08_0 only to 1.024, left
+ss_1v08_85 at 0.951 after the large steps and 1.00 only at 1350 ns, so the
+17 uA tail was kept. The stage_gain bench on the same commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage_gain
+     - lock_error (%)
+     - lock_settle (ns)
+   * - tt_1v20_27
+     - 7.926
+     - 0.066
+     - 1100
+   * - ss_1v08_0
+     - 8.114
+     - 2.95
+     - no value
+   * - ss_1v08_85
+     - 7.907
+     - 0.294
+     - 1000
+   * - ff_1v32_0
+     - 7.923
+     - -0.183
+     - 1100
+
+At ss_1v08_0 the large steps overshoot to 1.052 while the output common
+mode sinks to about 0.35 V, because the common-mode loop lags the pair
+current by several conversions and the master reads low until it
+catches up. The small steps then take the master down by about 0.4% a
+conversion, and it still stood at 1.010 at the last read, so the post
+script found no settled value for lock_settle and lock_error came to
+2.95% over the staircase. lock_settle misses at every corner. The
+converter keeps the continuous lock.

@@ -158,15 +158,17 @@ A sampled gain lock, with a clocked quarter-size master behind four DAC
 units a side read at the end of tracking and when the fine flash fires,
 was built and run at the four corners on a branch kept in the project's
 history. Its master copies the main stage within 0.2 to 0.8% (failure
-notes 49 to 53). With the reading fixes of failure notes 54 and 55, its
-small steps hold the master's step between 0.996 and 1.015 of its ladder
-target from 1000 to 1400 ns after a release at tt_1v20_27, ss_1v08_0 and
-ff_1v32_0 (lock_run, schematic). Its large steps stop 2% short at
-tt_1v20_27 and reach only 0.923 of the target at ss_1v08_85 before the
-small steps take over, so that corner has not settled 1400 ns after the
-release (failure note 56). One reading carries 1.6 to 1.9% of noise, and
-the present small step would leave 0.31 to 0.35% rms of gain jitter
-against 0.1% (lock_noise, failure note 57). The converter keeps the
+notes 49 to 53). With the reading fixes of failure notes 54 and 55 and the
+lock's operating point moved up (note 58), stage_gain on the lock's branch
+gives stage gains of 7.926, 7.907 and 7.923 and lock errors of 0.066,
+0.294 and -0.183% at tt_1v20_27, ss_1v08_85 and ff_1v32_0 (schematic).
+At ss_1v08_0 its large steps overshoot by 5.2% while the output common
+mode lags, so the lock error is still 2.95% over the staircase, and it
+needs 1000 to 1100 ns after a release at the other three corners
+against 700. One
+reading carries 1.6 to 1.9% of noise, and a small step of 0.1% of gain
+would leave 0.31 to 0.35% rms of gain jitter against 0.1% (lock_noise,
+failure note 57). The converter keeps the
 continuous lock (signoff/pending, sampled_lock).
 
 The fine comparators' thresholds follow the amplifier's output common mode
