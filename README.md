@@ -59,10 +59,10 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of afed018 (32.5 min on eight cores, 210
+of one `.ci/run` on a clean clone of adc6951 (35.5 min on eight cores, 210
 tests passed, SIGNOFF OPEN with 17 of 23 items passed, every miss on the
-pending list; the figures equal those of the runs before it on b4e441a and
-7d3622a). Its circuits are those of
+pending list; the figures equal those of the runs before it on afed018,
+b4e441a and 7d3622a). Its circuits are those of
 c60017f, apart from the logic's wake count of 15 and its two lock controls.
 No block is drawn yet, and the error-and-noise model is not built yet.
 
