@@ -40,8 +40,10 @@ xm6   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4
 * --------------------------------------------------------------------------
 * The replica takes the cascode branch's 4.25 uA and the lock's share
 * through VLK.
-* The 20 kOhm source strip bounds the lock's share, so a lock that runs
-* away cannot crush the cascodes.
+* The source strip, about 10 kOhm, bounds the lock's share, so a lock that
+* runs away cannot crush the cascodes. Twice as long, it left VLK near
+* 0.3 V at ss_1v08_85, below the large step's pair (lock_run); now VLK
+* settles between 0.43 and 0.85 V over the corners.
 xm8   VCMI VLK  LS1  VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=25.16u ps=25.16u
 xrl1  LS0  LS1  VSS  rppd w=1u l=38u b=0
 * supply switch: VLK rests at VCM in power-down, which would turn the
