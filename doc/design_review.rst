@@ -321,7 +321,7 @@ continuous lock. The findings and where each stands follow.
        flash fires, so its offset and the lock amplifier's cancel. Built
        (failure notes 43 to 46 and 49 to 58) but not in the converter: its
        master copies the main stage within 0.2 to 0.8% and its reading
-       turns within +0.1 to +0.6% of the master's step, but at ss_1v08_0
+       turns within -0.07 to +0.63% of the master's step, but at ss_1v08_0
        its large steps overshoot by 5.2%, and it needs 1000 to 1100 ns
        after a release against the 700 ns of the wake budget.
      - stage gain over 20 samples at tt_1v20_27 and ss_1v08_85
@@ -379,10 +379,11 @@ continuous lock. The findings and where each stands follow.
      - Each sampled reading carries kT/C noise, about 1% of the step, so
        a step of one half would jitter the gain by about 0.7% rms.
      - costs SNDR unseen
-     - One reading carries 1.6 to 1.9% of the target in noise (.noise),
-       so the small step of 0.3 to 0.6% of gain leaves more than the
-       0.31 to 0.35% rms that a 0.1% packet would, against 0.1%; a packet
-       near 0.01% of gain is needed (failure note 57). The seeded
-       transient is not run.
+     - One reading carries 1.6 to 1.9% of the target in noise (.noise).
+       A packet of 0.1% of gain would leave 0.31 to 0.35% rms of gain
+       jitter against 0.1%, and the present small step moves the master's
+       step by up to 0.35 to 0.7% a conversion (lock_run); a packet near
+       0.01% of gain is needed (failure note 57). The seeded transient is
+       not run.
      - lock_noise on the lock's branch
      - yes

@@ -894,16 +894,18 @@ the stand-in. Four causes were found, each with its fix:
        common mode alone; X then held within 0.03 mV at every corner
    * - Z took its reference while the preamplifier still recovered from
        the kick of C2's return, 40 to 60 mV of Z offset at ss_1v08_0
-     - C2 returns to VCM once the reset conducts, and Z's reset runs on
-       to the bottom plates' opening (PH1 falling)
+     - X's reset switches widened to 6 um, and Z's reset runs on to the
+       bottom plates' opening (PH1 falling); returning C2 to VCM 1.5 ns
+       into the reset instead of at its start was tried and left more
+       offset at ss_1v08_0, so C2 returns as the reset starts
 
 After these fixes the small step turns over at +0.5% of the stand-in
 master's nominal step at tt_1v20_27, ss_1v08_85 and ff_1v32_0 and between
 +0.5 and +1.0% at ss_1v08_0 (lock_cell on the lock's branch, commit
 "lock_cell post prints where the small step turns over"). The stand-in
 settles with tau of 4 ns, so its step at the read is 0.37% below nominal,
-and the comparator turns at +0.1% of the master's actual step, and +0.1
-to +0.6% at ss_1v08_0.
+and the comparator turns within -0.07 to +0.13% of the master's actual
+step, and +0.13 to +0.63% at ss_1v08_0.
 
 56. Sampled lock: the large step stops short and is slow
 ========================================================

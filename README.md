@@ -165,11 +165,10 @@ gives stage gains of 7.926, 7.907 and 7.923 and lock errors of 0.066,
 At ss_1v08_0 its large steps overshoot by 5.2% while the output common
 mode lags, so the lock error is still 2.95% over the staircase, and it
 needs 1000 to 1100 ns after a release at the other three corners
-against 700. One
-reading carries 1.6 to 1.9% of noise, and a small step of 0.1% of gain
-would leave 0.31 to 0.35% rms of gain jitter against 0.1% (lock_noise,
-failure note 57). The converter keeps the
-continuous lock (signoff/pending, sampled_lock).
+against 700. One reading carries 1.6 to 1.9% of noise, and a small step of
+0.1% of gain would leave 0.31 to 0.35% rms of gain jitter against 0.1%
+(lock_noise, failure note 57). The converter keeps the continuous lock
+(signoff/pending, sampled_lock).
 
 The fine comparators' thresholds follow the amplifier's output common mode
 (fine_cm, schematic, run at every corner on the bench of 3788c63 and
