@@ -1071,3 +1071,44 @@ mode itself needs 800 ns, so the lock rows stay open there. Either the
 common-mode loop must settle before the large steps begin, or the large
 steps must wait for a common-mode window and run on after it, which a
 fixed wake count cannot give without moving DV.
+60. Converter records taken while the sampled lock settled
+==========================================================
+
+With the sampled lock in the converter (the lock's branch), the sine gave
+42.44 dB at tt_1v20_27 and 26.85 dB at ss_1v08_0, and the ramp 10.96 LSB
+at ss_1v08_0 (the first sign-off run on the lock's converter). The decks held
+PD low from the start and recorded from the fifth conversion, long before
+DV, so the record began while VLK still moved from wherever the operating
+point had left it. The code errors lay in the first 8 samples at
+tt_1v20_27 and in the first 47 at ss_1v08_0, and the rest of each record
+was within a code of the fit. Both decks now start in power-down, release
+at 60 ns as after a transmit event, and record from the 21st conversion.
+Their scripts refuse a record in which any code is not flagged valid by DV.
+
+61. Chain decks stopped at the gain lock's reset
+================================================
+
+The wake deck stopped with 'timestep too small' and no node named at
+320.6 ns at tt_1v20_27 and at 1015.8 ns at ff_1v32_0, and the ramp at
+2461.3 ns and 720.6 ns at tt_1v20_27. Each stop lies 6 to 11 ns after a
+CLK rise, where LATE rises, HOLD falls and the reset switches of X, C2
+and Z close. A rerun of the wake deck at tt_1v20_27 with 1 TOhm from
+every node to ground (the option rshunt) ran through that edge, and a
+16 fF top plate loses about 3e-6 of its charge in a conversion through
+it. The option is set for every bench on the lock's branch, and in the
+ramp deck of the model bench.
+
+62. Sampled lock in the converter: codes flagged valid while the gain overshot
+==============================================================================
+
+With the sampled lock in the converter (the lock's branch, first sign-off
+run there), the wake deck flagged codes valid that lay 2 to 3 LSB above
+the input's code 252. After each release the codes climbed through 246
+and 254 to 255, the top of the range, for four or five conversions around
+the rise of DV, and settled at 253 only after it. The large steps had set
+a stage gain about 20% high while the output common mode was still low
+(failure note 59). wake_ns was 1018 ns with 6 flagged codes at ss_1v08_0
+and 922 ns with 3 at ss_1v08_85, where the continuous lock meets both
+rows. The wake count cannot move DV later within the 1000 ns of wake_up,
+so the converter keeps the continuous lock until the lock settles before
+DV.
