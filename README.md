@@ -162,13 +162,18 @@ notes 49 to 53). With the reading fixes of failure notes 54 and 55 and the
 lock's operating point moved up (note 58), stage_gain on the lock's branch
 gives stage gains of 7.926, 7.907 and 7.923 and lock errors of 0.066,
 0.294 and -0.183% at tt_1v20_27, ss_1v08_85 and ff_1v32_0 (schematic).
-At ss_1v08_0 its large steps overshoot by 5.2% while the output common
-mode lags, so the lock error is still 2.95% over the staircase, and it
-needs 1000 to 1100 ns after a release at the other three corners
-against 700. One reading carries 1.6 to 1.9% of noise, and a small step of
-0.1% of gain would leave 0.31 to 0.35% rms of gain jitter against 0.1%
-(lock_noise, failure note 57). The converter keeps the continuous lock
-(signoff/pending, sampled_lock).
+At ss_1v08_0 its large steps fall inside the output common mode's own
+start, which undershoots to 0.35 V and settles only at 800 ns, so they
+overshoot and the lock error is 2.95% over the staircase (note 59). It
+needs 1000 to 1100 ns after a release at the other three corners against
+700. One reading carries 1.6 to 1.9% of noise, and a small step of 0.1%
+of gain would leave 0.31 to 0.35% rms of gain jitter against 0.1%
+(lock_noise, failure note 57). In the converter on the lock's branch the
+wake deck flagged 6 codes at ss_1v08_0 and 3 at ss_1v08_85 as valid while
+the stage gain still overshot (wake_ns 1018 and 922 ns), and the chain
+decks needed node shunts to run past the lock's reset (notes 61 and 62),
+so the converter keeps the continuous lock (signoff/pending,
+sampled_lock).
 
 The fine comparators' thresholds follow the amplifier's output common mode
 (fine_cm, schematic, run at every corner on the bench of 3788c63 and
