@@ -1112,3 +1112,26 @@ and 922 ns with 3 at ss_1v08_85, where the continuous lock meets both
 rows. The wake count cannot move DV later within the 1000 ns of wake_up,
 so the converter keeps the continuous lock until the lock settles before
 DV.
+
+63. Sampled coarse comparator, first cut
+========================================
+
+A first cut of the coarse comparators of finding 13 of the design review
+was built on a branch kept in the project's history (commit "Coarse
+comparator: strips behind the sampling switches"). Each comparator takes
+INP, INN and its two taps through transmission gates onto hold
+capacitors that open with the top plates, with a level shift that pulls
+the held gates down about 0.3 V as it fires and 4 um by 0.6 um inputs.
+The bottom-plate switches of the DAC were made eight times wider. At
+ss_1v08_0 the tracking bench gave 0.319 mV rms of tracking error against
+0.3 (0.576 mV at three times the width), and the coarse timing bench
+gave a skew of +9 ps for the centre comparator but +467 ps for comparator
+0, against 200 ps, with PH1 falling 441 to 480 ps after the decisions.
+The sine gave 41.34 dB at tt_1v20_27 and 27.59 dB at ss_1v08_0. Those
+runs carried the sampled lock and the sine deck that recorded before DV
+(note 60), which alone gave 42.44 and 26.85 dB, so the cut's own effect
+on the sine is not known. The first sine at ss_1v08_0 stopped at its
+operating point until the input strips were moved behind the switches,
+which also took away the lag that had matched comparator 0 to the DAC.
+The cut is not in the converter; its benches and rows stay on its
+branch.
