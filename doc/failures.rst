@@ -1095,8 +1095,10 @@ CLK rise, where LATE rises, HOLD falls and the reset switches of X, C2
 and Z close. A rerun of the wake deck at tt_1v20_27 with 1 TOhm from
 every node to ground (the option rshunt) ran through that edge, and a
 16 fF top plate loses about 3e-6 of its charge in a conversion through
-it. The option is set for every bench on the lock's branch, and in the
-ramp deck of the model bench.
+it. With the option the wake deck met wake_up and wake_flagged at
+tt_1v20_27 and ff_1v32_0 (868 ns, no flagged code). The option is set for
+every bench on the lock's branch, and in the ramp deck of the model
+bench.
 
 62. Sampled lock in the converter: codes flagged valid while the gain overshot
 ==============================================================================
@@ -1135,3 +1137,39 @@ operating point until the input strips were moved behind the switches,
 which also took away the lag that had matched comparator 0 to the DAC.
 The cut is not in the converter; its benches and rows stay on its
 branch.
+
+64. Fine decisions after the end of the residue phase
+=====================================================
+
+A fine timing bench puts comparators 1, 8, 16 and 31 on their own ladder
+taps behind the amplifier's 8.9 kOhm and 0.65 pF and times every decision
+made at least 2 mV from the comparator's threshold. At ss_1v08_0 the
+latest came 4.78 ns after the CLK rise, while PH2 fell at 1.86 ns and
+PH1E rose at 2.27 ns, because the flash slows four times from tt_1v20_27
+and the gate chains that timed both only 1.27 times. PH2 and PH1E now
+follow a copy of the fine comparator, fired with the flash on 20 mV from
+a divider, through six and eight delay stages. The margins are 1.52 and
+1.78 ns at tt_1v20_27, 1.71 and 2.09 ns at ss_1v08_85, 1.36 and 1.68 ns
+at ss_1v08_0 and 1.09 and 1.28 ns at ff_1v32_0 (fine_timing).
+
+The first version let tracking wait for the copy, so with CLK high at the
+operating point the top plates floated and the sine deck lost its
+operating point at ss_1v08_0. An RC timeout of about 10 ns after CK now
+raises the same signal. The bench's own operating point failed with every
+stepping method at ss_1v08_0, so it starts from zero (uic).
+
+65. Fine offset measured on the centre comparator
+=================================================
+
+fine_offset took the centre comparator, where each input device counts
+once, and stopped at sample 14 of 40 with 'timestep too small' in its
+clock buffer (entry 24). The bench now places comparators 1, 8 and 16 on
+the real ladder behind the amplifier's output resistance, with a
+kit buffer and 20 fF on the clock, and the row takes comparator 1. All 40
+samples at tt_1v20_27 ran, and the sigma is 10.26 mV at comparator 1,
+5.89 mV at comparator 8 and 5.64 mV at comparator 16, against 6 mV. At
+the outer taps the reference gates sit far from the input common mode, so
+one device of each side decides and its mismatch counts twice, and the
+kick through 8.9 kOhm adds to it. About 3.4 times the input area would
+meet the limit, which changes the load on the amplifier and the kickback
+sizing, so it is not done yet.
