@@ -387,3 +387,68 @@ continuous lock. The findings and where each stands follow.
        not run.
      - lock_noise on the lock's branch
      - yes
+
+The first transistor-level cut of the converter was reviewed at
+ss_1v08_0, where it converts at 36.76 dB. The findings on its front end
+and where each stands follow.
+
+.. list-table:: Findings on the converter's front end
+   :header-rows: 1
+   :widths: 4 30 12 26 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 33
+     - The coarse comparators sample 1.5 to 1.75 ns after their clock and
+       the tracking lags 0.61 ns at ss_1v08_0, about 57 mV of a -1 dBFS
+       sine.
+     - misses convert at ss_1v08_0
+     - Coarse decision within 0.2 ns of the top-plate opening. A first
+       cut with a sampled front end left comparator 0 467 ps late and is
+       not in the converter (failure note 63).
+     - coarse_timing on that cut's branch; sine at ss_1v08_0
+     - no
+   * - 34
+     - PH1 opens the bottom plates while the coarse latches are 33 to
+       96 mV apart.
+     - threatens coarse decisions at the slow corner
+     - PH1 after every coarse latch has decided; 441 to 480 ps of margin
+       with the first cut above, at ss_1v08_0 only.
+     - coarse_timing on that cut's branch
+     - no
+   * - 35
+     - The fine latches decide at +3.1 ns at ss_1v08_0, after PH2 falls
+       and PH1E shorts the top plates.
+     - residues near a fine threshold decide wrong
+     - PH2 and PH1E follow a copy of the fine comparator; 1.09 to 1.71 ns
+       of margin to PH2 at the four corners (failure note 64).
+     - fine_timing, rows fine_ph2_margin and fine_ph1e_margin
+     - yes
+   * - 36
+     - The track switches measure 13.5 kOhm at ss_1v08_0, and tracking a
+       -1 dBFS sine leaves 1.2 mV rms of error.
+     - misses convert at ss_1v08_0
+     - Wider switches; eight times the width gave 0.319 mV rms against
+       0.3 on the first cut's branch, not in the converter.
+     - track on that branch; the model's tracking figure from the ramp
+     - no
+   * - 37
+     - The coarse comparators' offset is 7.3 mV sigma at the centre and
+       10.5 mV at the outer taps, against 4 mV.
+     - breaks redundancy on part of the population
+     - Input area of at least 2.4 um2 behind a sampled front end, on the
+       first cut's branch; its offset was not run.
+     - coarse_offset at the centre and outer taps
+     - no
+   * - 38
+     - fine_offset measured the centre comparator, the best of the flash.
+     - the row passed on the best comparator
+     - Comparators 1, 8 and 16 on the real ladder behind the amplifier's
+       output resistance; comparator 1 gives 10.26 mV sigma at tt_1v20_27
+       against 6 mV (failure note 65).
+     - fine_offset
+     - yes
