@@ -424,9 +424,12 @@ and where each stands follow.
      - The fine latches decide at +3.1 ns at ss_1v08_0, after PH2 falls
        and PH1E shorts the top plates.
      - residues near a fine threshold decide wrong
-     - PH2 and PH1E follow a copy of the fine comparator; 1.09 to 1.71 ns
-       of margin to PH2 at the four corners (failure note 64).
-     - fine_timing, rows fine_ph2_margin and fine_ph1e_margin
+     - PH2 and PH1E follow a copy of the fine comparator, with 1.09 to
+       1.71 ns of margin to PH2 at the four corners, on a branch; it
+       stopped the chain decks at two corners, so the converter keeps the
+       gate chains (failure note 64).
+     - fine_timing, rows fine_ph2_margin and fine_ph1e_margin, which
+       print the misses
      - yes
    * - 36
      - The track switches measure 13.5 kOhm at ss_1v08_0, and tracking a

@@ -1146,17 +1146,24 @@ taps behind the amplifier's 8.9 kOhm and 0.65 pF and times every decision
 made at least 2 mV from the comparator's threshold. At ss_1v08_0 the
 latest came 4.78 ns after the CLK rise, while PH2 fell at 1.86 ns and
 PH1E rose at 2.27 ns, because the flash slows four times from tt_1v20_27
-and the gate chains that timed both only 1.27 times. PH2 and PH1E now
-follow a copy of the fine comparator, fired with the flash on 20 mV from
-a divider, through six and eight delay stages. The margins are 1.52 and
-1.78 ns at tt_1v20_27, 1.71 and 2.09 ns at ss_1v08_85, 1.36 and 1.68 ns
-at ss_1v08_0 and 1.09 and 1.28 ns at ff_1v32_0 (fine_timing).
+and the gate chains that timed both only 1.27 times. On a branch kept in
+the project's history (commit "Phase generator: margins of PH2 and PH1E
+behind the fine decision"), PH2 and PH1E follow a copy of the fine
+comparator, fired with the flash on 20 mV from a divider, through six and
+eight delay stages. Its margins are 1.52 and 1.78 ns at tt_1v20_27, 1.71
+and 2.09 ns at ss_1v08_85, 1.36 and 1.68 ns at ss_1v08_0 and 1.09 and
+1.28 ns at ff_1v32_0 (fine_timing).
 
-The first version let tracking wait for the copy, so with CLK high at the
+Its first version let tracking wait for the copy, so with CLK high at the
 operating point the top plates floated and the sine deck lost its
 operating point at ss_1v08_0. An RC timeout of about 10 ns after CK now
 raises the same signal. The bench's own operating point failed with every
-stepping method at ss_1v08_0, so it starts from zero (uic).
+stepping method at ss_1v08_0, so it starts from zero (uic). In the
+converter's other benches the cut still failed: stage_gain stopped with
+'timestep too small' on VREFP at 35 ns at ff_1v32_0, the wake deck at
+1.3 ns at tt_1v20_27, and the wake deck's operating point failed at
+ss_1v08_0. The converter therefore keeps the gate-chain timing, and the
+rows fine_ph2_margin and fine_ph1e_margin print its misses.
 
 65. Fine offset measured on the centre comparator
 =================================================
