@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+comma   := ,
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all tables netlist typ crossings corners check test signoff clean
@@ -55,14 +56,16 @@ crossings: netlist
 # ------------------------------------------------------------------------------
 # Model figures at the corners
 # ------------------------------------------------------------------------------
-# Each corner's block figures are recorded in build/model/figures by the
-# model bench's run at that corner; a corner without a record fails.
+# The model bench runs the ramp and the sampling deck at every corner,
+# which records each corner's block figures in build/model/figures; the
+# model then prints them with its SNDR, and a corner without a record fails.
 
-MODEL_CORNERS := tt_1v20_27 ss_1v08_85 ss_1v08_0 ff_1v32_0
+MODEL_CORNERS := tt_1v20_27,ss_1v08_85,ss_1v08_0,ff_1v32_0
 
-corners:
+corners: netlist rtl
+	signoff sim signoff/meadow.toml model --corner $(MODEL_CORNERS) -j 4 --out build/corners
 	@status=0 ; \
-	for corner in $(MODEL_CORNERS) ; do \
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)) ; do \
 	    $(PYTHON) -m meadow.model --corner $$corner --describe || status=1 ; \
 	done ; \
 	exit $$status

@@ -220,6 +220,7 @@ make check    # builds from source, runs the tests, then signoff run on every co
 | make logic-flow | takes the logic through the kit's OpenROAD flow |
 | make test | the project's pytest tests |
 | make crossings | the amplifier's benches and the fine threshold bench at the crossings of the ranges, into crossings/results.md |
+| make corners | runs the model bench at the four corners, then prints the error-and-noise model's block figures and SNDR at each |
 
 ## 4. Open items
 
