@@ -192,6 +192,25 @@ schematic, on the circuits of c60017f), was 10.80 s of one core at
 tt_1v20_27 and 11.07 s at ss_1v08_0, against a budget of 20 s. Both ran
 while six other simulations shared the eight cores.
 
+### 2.2 Error-and-noise model
+
+meadow.model converts a coherent -1 dBFS sine of 4096 samples at 9.1 MHz
+(`python -m meadow.model --corner CORNER --fin 9.1e6 --amp -1`) and the
+64-point ramp through a behavioural copy of the converter: sampling with a
+tracking lag that grows with the input, kT/C, the coarse thresholds, the
+DAC levels, the stage with its gain, a3, offset and output noise, the fine
+thresholds and D = 16 C + F. Every figure comes from the model bench's
+transistor runs at the same corner. The ramp deck saves the top plates,
+the amplifier outputs, the latches and the ladder taps at each decision,
+and a sampling deck gives the tracking time constant from an AC run and
+the noise from .noise of the held phases, so both noise figures are
+estimates. The fine comparators' random offsets are drawn at the
+specification's limit of 6 mV sigma with a fixed seed, because
+fine_offset does not meet it yet. The fine comparators' own noise and the
+coarse comparators' timing against the top-plate opening are not in the
+model. The model bench prints the transistors' ramp error, the model's
+SNDR and its agreement with the ramp.
+
 ## 3. Set-up and use
 
 The project needs the machine's tools on PATH: ngspice 45, Icarus Verilog,
