@@ -101,15 +101,20 @@ def write_nodes(path, inputs, figures=FRONT_END, drop=()):
     return path
 
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    """A bench folder whose deck runs write the given codes and a node
-    record of FRONT_END, or nothing."""
+def bench_environment(tmp_path, monkeypatch):
+    """The variables that signoff sets for a command, and a figure folder."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VCM", "0.6")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27")
     monkeypatch.setattr(model, "RECORDS", tmp_path / "figures")
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """A bench folder whose deck runs write the given codes and a node
+    record of FRONT_END, or nothing."""
+    bench_environment(tmp_path, monkeypatch)
     decks = []
 
     def simulate(codes=None, spoil=None, figures=FRONT_END, log=SAMPLING_LOG, drop=()):
@@ -369,11 +374,7 @@ def test_sampling_deck_holds_both_phases(monkeypatch):
 @pytest.fixture
 def stopping_bench(tmp_path, monkeypatch):
     """A bench whose first ramp deck stops with the given log line."""
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27")
-    monkeypatch.setattr(model, "RECORDS", tmp_path / "figures")
+    bench_environment(tmp_path, monkeypatch)
     decks = []
 
     def simulate(line, stops=1):
