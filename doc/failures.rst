@@ -1162,8 +1162,13 @@ stepping method at ss_1v08_0, so it starts from zero (uic). In the
 converter's other benches the cut still failed: stage_gain stopped with
 'timestep too small' on VREFP at 35 ns at ff_1v32_0, the wake deck at
 1.3 ns at tt_1v20_27, and the wake deck's operating point failed at
-ss_1v08_0. The converter therefore keeps the gate-chain timing, and the
-rows fine_ph2_margin and fine_ph1e_margin print its misses.
+ss_1v08_0. With 1 TOhm from every node to ground (failure note 61) those
+three ran: wake met its rows at tt_1v20_27, ss_1v08_85 and ss_1v08_0
+(868 ns, no flagged code), stage_gain counted within one at the four
+corners and standby drew 1516 nA. But the sine at tt_1v20_27 fell to
+45.78 dB from 46.88 dB and 0.772 mW, and the cause was not isolated. The
+converter therefore keeps the gate-chain timing, and the rows
+fine_ph2_margin and fine_ph1e_margin print its misses.
 
 65. Fine offset measured on the centre comparator
 =================================================
