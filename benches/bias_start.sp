@@ -1,10 +1,12 @@
-bias, gain lock and common-mode start-up, and power-down current
+bias and common-mode start-up, and power-down current
 * ==========================================================================
-* bias_start.sp   ra_bias, gain lock and amplifier start-up
+* bias_start.sp   ra_bias and amplifier start-up
 * ==========================================================================
 
 * Each bias drives its own amplifier and fine ladder as the load. The
-* references are bench sources and stand throughout.
+* references are bench sources and stand throughout. The amplifiers'
+* clocks stand still in the tracking state, so the gain lock is frozen
+* and VLK keeps the VDDA it is held at in power-down.
 
 vrefp  VREFP 0 {vrefp}
 vrefn  VREFN 0 {vrefn}
@@ -21,7 +23,8 @@ xlad1  VREFP VREFN pd1 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a
 + a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 vdda1 0 fine_ladder
 rp1    vcmit1 inp1 100
 rn1    vcmit1 inn1 100
-xamp1  inp1 inn1 outp1 outn1 VREFP VREFN vcmi1 a16 a24 a8 vbn1 vbp1 vcas1 vlk1 pd1 vdda1 0 residue_amp
+xamp1  inp1 inn1 outp1 outn1 VCM vcmit1 a16 a17 a15 a24 a8 vdda1 0 vdda1 0 0 vdda1 0 0 0
++ vbn1 vbp1 vcas1 vlk1 pd1 vdda1 0 residue_amp
 
 * --------------------------------------------------------------------------
 * Supply ramp with power-down low
@@ -35,7 +38,8 @@ xlad2  VREFP VREFN pd2 b31 b30 b29 b28 b27 b26 b25 b24 b23 b22 b21 b20 b19 b18 b
 + b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 vdda2 0 fine_ladder
 rp2    vcmit2 inp2 100
 rn2    vcmit2 inn2 100
-xamp2  inp2 inn2 outp2 outn2 VREFP VREFN vcmi2 b16 b24 b8 vbn2 vbp2 vcas2 vlk2 pd2 vdda2 0 residue_amp
+xamp2  inp2 inn2 outp2 outn2 VCM vcmit2 b16 b17 b15 b24 b8 vdda2 0 vdda2 0 0 vdda2 0 0 0
++ vbn2 vbp2 vcas2 vlk2 pd2 vdda2 0 residue_amp
 
 * --------------------------------------------------------------------------
 * Bias alone in power-down
@@ -50,11 +54,11 @@ xbias3 pd3 VCM vlk3 vbn3 vbp3 vcmi3 vcmit3 vcas3 vdda3 0 ra_bias
 * --------------------------------------------------------------------------
 * A sample counts as unsettled when a bias node is off by more than 1% of
 * its value at the end. The core current is read on the core resistor,
-* which carries nothing else. VCMI, which the gain lock sets, and VCAS are
-* held to the same test. The later of the two releases is the figure.
+* which carries nothing else. VCMI and VCAS are held to the same test.
+* The later of the two releases is the figure.
 .control
-save v(xbias1.nr) v(vbn1) v(vbp1) v(vcmi1) v(vcas1) v(outp1) v(outn1) v(xamp1.mop) v(xamp1.mon)
-+ v(xbias2.nr) v(vbn2) v(vbp2) v(vcmi2) v(vcas2) v(outp2) v(outn2) v(xamp2.mop) v(xamp2.mon) i(vdda3)
+save v(xbias1.nr) v(vbn1) v(vbp1) v(vcmi1) v(vcas1) v(outp1) v(outn1)
++ v(xbias2.nr) v(vbn2) v(vbp2) v(vcmi2) v(vcas2) v(outp2) v(outn2) i(vdda3)
 tran 1n 3u
 let last = length(time) - 1
 
@@ -91,18 +95,6 @@ if amp_ramp_ns > amp_ns
   let amp_ns = amp_ramp_ns
 end
 echo "amp_ns = $&amp_ns"
-
-* gain lock: the master's output within 0.5% of its final value
-let lock1 = v(xamp1.mop) - v(xamp1.mon)
-let lock2 = v(xamp2.mop) - v(xamp2.mon)
-let off1 = (abs(lock1 / lock1[last] - 1) gt 0.005) * time
-let off2 = (abs(lock2 / lock2[last] - 1) gt 0.005) * time
-let lock_ns = 1e9 * (vecmax(off1) - 100n)
-let lock_ramp_ns = 1e9 * (vecmax(off2) - 100n)
-if lock_ramp_ns > lock_ns
-  let lock_ns = lock_ramp_ns
-end
-echo "lock_ns = $&lock_ns"
 
 meas tran idd_pd avg i(vdda3) from = 1u to = 3u
 let idd_pd_na = -1e9 * idd_pd

@@ -9,7 +9,7 @@ residue amplifier DC transfer, lock and loads
 * Supplies and bias
 * --------------------------------------------------------------------------
 vdda  VDDA 0 {vdd}
-vpd   PDX  0 0
+vpd   PDX  0 pwl(0 {vdd * pdpulse} 60n {vdd * pdpulse} 60.2n 0)
 rpd   PDX  PD 100
 cpd   PD   0  1p
 vcm   VCMS 0 {vcm}
@@ -25,10 +25,12 @@ en    INNX 0 vol='v(vcmit) - v(sig) / 2'
 rp    INPX INP 100
 rn    INNX INN 100
 
-* gain lock on taps 24 and 8, sixteen segments against the master's one,
-* so the main amplifier's gain is 16 / 1.5 = 10.67
-xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 0 residue_amp
+* the sampled lock's master steps by three fine segments and is held at
+* taps 28 against 4, 24 segments, so alpha times the gain is 8
+xdut  INP INN OUTP OUTN VCM VCMIT FT16 FT17 FT15 FT24 FT8
++ PH1 PH1B PH1E PH1EB PH2 PH2B LCLKF LOCKRUN LOCKFINE VBN VBP VCAS VLK PD VDDA 0 residue_amp
 .include $ROOT/benches/amp_load.inc
+.include $ROOT/benches/lock_clock.inc
 
 * one rppd unit of the amplifier, for its value at this corner
 vunit UNIT 0 0.1
@@ -42,16 +44,28 @@ ion   0 OUTN dc 0 ac 0.5 180
 * Analyses
 * --------------------------------------------------------------------------
 .control
+alterparam flashclk = 0
+reset
+* lock for 1.4 us, then hold VLK where the lock left it
+save v(vlk)
+tran 250p 1400n
+let vlk_v = v(vlk)[length(v(vlk)) - 1]
+echo "vlk_v = $&vlk_v"
+alterparam vlkhold = $&vlk_v
+alterparam rholdv = 1
+alterparam pdpulse = 0
+alterparam lockon = 0
+alterparam flashclk = 1
+reset
+save all
 set wr_vecnames
 set wr_singlescale
 op
 let cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(ft16))
-let lock_error_pct = 100 * ((v(xdut.mop) - v(xdut.mon)) / (v(ft24) - v(ft8)) - 1)
 let vcmi_v = v(vcmi)
 let vcas_v = v(vcas)
 let unit_ohm = 0.1 / (-i(vunit))
 echo "cm_error_mv = $&cm_error_mv"
-echo "lock_error_pct = $&lock_error_pct"
 echo "vcmi_v = $&vcmi_v"
 echo "vcas_v = $&vcas_v"
 set unit = "$&unit_ohm"

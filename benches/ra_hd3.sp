@@ -11,7 +11,7 @@ residue amplifier HD3 at 0.8 Vppd differential output, 1 MHz
 * Supplies and bias
 * --------------------------------------------------------------------------
 vdda  VDDA 0 {vdd}
-vpd   PDX  0 0
+vpd   PDX  0 pwl(0 {vdd * pdpulse} 60n {vdd * pdpulse} 60.2n 0)
 rpd   PDX  PD 100
 cpd   PD   0  1p
 vcm   VCMS 0 {vcm}
@@ -27,8 +27,10 @@ en    INNX 0 vol='v(vcmit) - v(sig)'
 rp    INPX INP 100
 rn    INNX INN 100
 
-xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 0 residue_amp
+xdut  INP INN OUTP OUTN VCM VCMIT FT16 FT17 FT15 FT24 FT8
++ PH1 PH1B PH1E PH1EB PH2 PH2B LCLKF LOCKRUN LOCKFINE VBN VBP VCAS VLK PD VDDA 0 residue_amp
 .include $ROOT/benches/amp_load.inc
+.include $ROOT/benches/lock_clock.inc
 
 * --------------------------------------------------------------------------
 * Analyses
@@ -39,6 +41,20 @@ xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 
 * comparators' reset kickback. Drain-source voltages come from node
 * voltages, because sign-off renumbers the devices.
 .control
+alterparam flashclk = 0
+reset
+* lock for 1.4 us, then hold VLK where the lock left it
+save v(vlk)
+tran 250p 1400n
+let vlk_v = v(vlk)[length(v(vlk)) - 1]
+echo "vlk_v = $&vlk_v"
+alterparam vlkhold = $&vlk_v
+alterparam rholdv = 1
+alterparam pdpulse = 0
+alterparam lockon = 0
+alterparam flashclk = 1
+reset
+save all
 set wr_vecnames
 set wr_singlescale
 op

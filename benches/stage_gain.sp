@@ -2,17 +2,22 @@ stage_gain: clocked gain of sampler, residue amplifier and fine flash
 * ============================================================================
 * stage_gain.sp        clocked stage gain alpha A of the front end
 * ============================================================================
-* C is held at 7, so the DAC level is zero and the residue equals the
-* input. The input steps through nine levels over +/-60 mV, one each
-* conversion, and the amplifier output is read just before the CLK rise
-* that fires the fine flash, so incomplete settling counts as gain. The
-* fine flash's count is compared with the count that the output called for
-* before it fired, which shows its kickback on the amplifier.
+* The front end leaves power-down at 60 ns. The lock controls follow the
+* logic's wake count: the integrator is frozen until the ninth CLK fall
+* after the release, takes large steps until the fifteenth and small
+* steps after it. C is held at 7, so the DAC level is zero and the residue
+* equals the input. From 1000 ns the input steps through nine levels over
+* +/-60 mV, one each conversion, and the amplifier output is read just
+* before the CLK rise that fires the fine flash, so incomplete settling
+* counts as gain. The fine flash's count is compared with the count that
+* the output called for before it fired, which shows its kickback on the
+* amplifier.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period = 50n
 .param step   = 15m
+.param start  = 1000n
 
 * supplies and references
 vdda     VDDA    0   {vdd}
@@ -27,7 +32,14 @@ rcm      VCMS    VCM     2
 crefp    VREFP   0   2p
 crefn    VREFN   0   2p
 ccm      VCM     0   2p
-vpd      PD      0   0
+vpd      PDS     0   pwl(0 {vdd} 60n {vdd} 60.2n 0)
+rpd      PDS     PD  50
+
+* lock controls as the logic drives them, one CLK fall plus 1.3 ns
+vrun     RUNS    0   pwl(0 0 486.3n 0 486.5n {vdd})
+vfine    FINES   0   pwl(0 0 786.3n 0 786.5n {vdd})
+rrun     RUNS    LOCKRUN   50
+rfine    FINES   LOCKFINE  50
 
 * clock
 vclk     CLKS    0   pulse({vdd} 0 35n 100p 100p {period/2 - 100p} {period})
@@ -36,14 +48,14 @@ cclk     CLKR    0       20f
 xclkbuf  CLK     CLKR    VBENCH 0 sg13g2_buf_4
 
 * input staircase, one level a conversion from -4 to +4 steps
-vinp INPS 0 pwl(0 {vcm - 2*step} 60n {vcm - 2*step} 60.2n {vcm - 1.5*step} 110n {vcm - 1.5*step}
-+ 110.2n {vcm - step} 160n {vcm - step} 160.2n {vcm - 0.5*step} 210n {vcm - 0.5*step} 210.2n {vcm}
-+ 260n {vcm} 260.2n {vcm + 0.5*step} 310n {vcm + 0.5*step} 310.2n {vcm + step} 360n {vcm + step}
-+ 360.2n {vcm + 1.5*step} 410n {vcm + 1.5*step} 410.2n {vcm + 2*step})
-vinn INNS 0 pwl(0 {vcm + 2*step} 60n {vcm + 2*step} 60.2n {vcm + 1.5*step} 110n {vcm + 1.5*step}
-+ 110.2n {vcm + step} 160n {vcm + step} 160.2n {vcm + 0.5*step} 210n {vcm + 0.5*step} 210.2n {vcm}
-+ 260n {vcm} 260.2n {vcm - 0.5*step} 310n {vcm - 0.5*step} 310.2n {vcm - step} 360n {vcm - step}
-+ 360.2n {vcm - 1.5*step} 410n {vcm - 1.5*step} 410.2n {vcm - 2*step})
+vinp INPS 0 pwl(0 {vcm - 2*step} {start + 60n} {vcm - 2*step} {start + 60.2n} {vcm - 1.5*step} {start + 110n} {vcm - 1.5*step}
++ {start + 110.2n} {vcm - step} {start + 160n} {vcm - step} {start + 160.2n} {vcm - 0.5*step} {start + 210n} {vcm - 0.5*step} {start + 210.2n} {vcm}
++ {start + 260n} {vcm} {start + 260.2n} {vcm + 0.5*step} {start + 310n} {vcm + 0.5*step} {start + 310.2n} {vcm + step} {start + 360n} {vcm + step}
++ {start + 360.2n} {vcm + 1.5*step} {start + 410n} {vcm + 1.5*step} {start + 410.2n} {vcm + 2*step})
+vinn INNS 0 pwl(0 {vcm + 2*step} {start + 60n} {vcm + 2*step} {start + 60.2n} {vcm + 1.5*step} {start + 110n} {vcm + 1.5*step}
++ {start + 110.2n} {vcm + step} {start + 160n} {vcm + step} {start + 160.2n} {vcm + 0.5*step} {start + 210n} {vcm + 0.5*step} {start + 210.2n} {vcm}
++ {start + 260n} {vcm} {start + 260.2n} {vcm - 0.5*step} {start + 310n} {vcm - 0.5*step} {start + 310.2n} {vcm - step} {start + 360n} {vcm - step}
++ {start + 360.2n} {vcm - 1.5*step} {start + 410n} {vcm - 1.5*step} {start + 410.2n} {vcm - 2*step})
 rinp INPS INP 100
 rinn INNS INN 100
 
@@ -55,20 +67,19 @@ vlow  CL 0 0
 xphase CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA 0 phase_gen
 xdac INP INN VREFP VREFN VCMIT TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B
 + CL CL CL CL CL CL CL CH CH CH CH CH CH CH VDDA 0 sampler_dac
-xamp TOPN TOPP OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 0 residue_amp
+xamp TOPN TOPP OUTP OUTN VCM VCMIT FT16 FT17 FT15 FT24 FT8
++ PH1 PH1B PH1E PH1EB PH2 PH2B CLKF LOCKRUN LOCKFINE VBN VBP VCAS VLK PD VDDA 0 residue_amp
 xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
 xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT20 FT19 FT18 FT17
 + FT16 FT15 FT14 FT13 FT12 FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 VDDA 0 fine_ladder
 .include $ROOT/benches/fine_flash.inc
 
-* starting guesses for the bias loops; the operating point at ss_1v08_0 failed without them
-.nodeset v(vlk)=0.45 v(vcmi)=0.51 v(vcas)=0.65 v(xamp.vtrim)=0.58
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
-tran 250p 510n
-wrdata stage_gain.dat v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+save v(clk) v(pd) v(vlk) v(xamp.mtp) v(xamp.mtn) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+tran 250p 1510n
+wrdata stage_gain.dat v(clk) v(pd) v(vlk) v(xamp.mtp) v(xamp.mtn) v(xamp.mop) v(xamp.mon) v(ft24) v(ft8) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 .endc
 .end

@@ -40,10 +40,15 @@ xm6   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4
 * --------------------------------------------------------------------------
 * The replica takes the cascode branch's 4.25 uA and the lock's share
 * through VLK.
-* The 20 kOhm source strip bounds the lock's share, so a lock that runs
-* away cannot crush the cascodes.
+* The source strip, about 10 kOhm, bounds the lock's share, so a lock that
+* runs away cannot crush the cascodes. Twice as long, it left VLK near
+* 0.3 V at ss_1v08_85, below the large step's pair (lock_run); now VLK
+* settles between 0.43 and 0.85 V over the corners.
 xm8   VCMI VLK  LS1  VDDA sg13_lv_pmos w=12u l=1u ng=2 ad=3.48p as=3.48p pd=25.16u ps=25.16u
-xrl1  VDDA LS1  VSS  rppd w=1u l=76u b=0
+xrl1  LS0  LS1  VSS  rppd w=1u l=38u b=0
+* supply switch: VLK rests at VCM in power-down, which would turn the
+* lock PMOS on into the pulled-down VCMI
+xm29  LS0  PD   VDDA VDDA sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * --------------------------------------------------------------------------
 * VCMI replica
@@ -120,7 +125,12 @@ xm25  VBN  PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u p
 * VCAS and VCMI low turn every pair and cascode off
 xm26  VCAS PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xm27  VCMI PD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* the lock's share off
-xm28  VLK  PDB  VDDA VDDA sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* VLK held at VCM, inside the lock's range at every corner, so each
+* release starts from there however long the power-down. Held at VDDA
+* instead, the lock needed the whole of its large steps to come down,
+* and larger steps overshot (tt_1v20_27, stage_gain). 0.5 um long,
+* because VLK floats between the lock's updates.
+xm28  VLK  PD   VCM  VSS  sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm30  VLK  PDB  VCM  VDDA sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 .ends ra_bias

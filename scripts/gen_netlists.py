@@ -123,9 +123,11 @@ def top():
     lines.append("")
 
     lines += ["* residue amplifier, inputs crossed because the top plates carry minus the residue;",
-              "* its gain lock compares the master with fine taps 24 and 8, and its output",
-              "* common mode follows the fine ladder's centre tap"]
-    lines.append("xamp TOPN TOPP OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PDA VDDA VSS residue_amp")
+              "* its master steps from VCM to tap 17 against tap 15, its lock",
+              "* holds that step's output at taps 24 against 8, and its output common mode",
+              "* follows the fine ladder's centre tap"]
+    lines.append("xamp TOPN TOPP OUTP OUTN VCM VCMIT FT16 FT17 FT15 FT24 FT8 PH1 PH1B PH1E PH1EB "
+                 "PH2 PH2B CLKF LOCKRUN LOCKFINE VBN VBP VCAS VLK PDA VDDA VSS residue_amp")
     lines.append("xbias PDA VCM VLK VBN VBP VCMI VCMIT VCAS VDDA VSS ra_bias")
     lines.append("")
 

@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 from meadow.post import ra_gain, ra_hd3
-from post_runs import figure
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,6 +20,14 @@ def run_post(module, directory):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT)
     return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise AssertionError(f"{name} not printed")
 
 
 # ------------------------------------------------------------------------------

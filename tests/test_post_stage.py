@@ -3,14 +3,17 @@
 # ==============================================================================
 
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-import post_runs
 from meadow.post import stage_gain
-from post_runs import figure
 
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ALPHA    = 0.9
 GAIN     = 8.8       # amplifier gain, so the settled stage gain is 7.92
@@ -21,15 +24,49 @@ READS    = stage_gain.FIRST_READ + stage_gain.PERIOD * np.arange(stage_gain.LEVE
 
 
 def run_post(directory, argv=(), **overrides):
-    overrides.setdefault("SIGNOFF_VDD", "1.2")
-    return post_runs.run_post("meadow.post.stage_gain", directory, argv, **overrides)
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory), PYTHONPATH=ROOT,
+                       SIGNOFF_VDD="1.2", SIGNOFF_VREFP="0.85", SIGNOFF_VREFN="0.35")
+    for name, value in overrides.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    return subprocess.run([sys.executable, "-m", "meadow.post.stage_gain", *argv], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise AssertionError(f"{name} not printed")
 
 
 # ------------------------------------------------------------------------------
 # Synthetic record
 # ------------------------------------------------------------------------------
 
-def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None):
+# master steps over target after the release, settling from 0.8 to 1.002
+RELEASE   = 60e-9
+LOCK_RISE = 60e-9 + 50e-9 * np.arange(1, 29)
+LOCK_STEP = 1.002 - 0.202 * np.exp(-np.arange(LOCK_RISE.size) / 1.5)
+TARGET    = 0.25
+
+
+def lock_traces(times, steps=LOCK_STEP):
+    """CLK, PD and the master's output for the lock readings."""
+    clock = np.where(((times - 35e-9) % 50e-9) < 25e-9, 0.0, 1.2)
+    clock[times < 35e-9] = 1.2
+    pd = np.where(times < RELEASE, 1.2, 0.0)
+    master = np.full(times.size, 0.013)
+    for rise, ratio in zip(LOCK_RISE, steps):
+        phase = (times > rise - 23e-9) & (times < rise + 1.5e-9)
+        master[phase] += ratio * TARGET
+    return clock, pd, master
+
+
+def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None, steps=LOCK_STEP):
     """Residue phases that settle as exponentials from start toward the
     final value, or rise in a straight line on the levels in linear.
 
@@ -37,9 +74,9 @@ def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None):
     common holds the output common mode of each conversion, 0.65 V if None.
     """
     rng = np.random.default_rng(11)
-    steps = rng.uniform(0.05e-9, 0.25e-9, 4000)
-    times = np.concatenate(([0.0], np.cumsum(steps)))
-    times = times[times < 510e-9]
+    spacing = rng.uniform(0.05e-9, 0.25e-9, 10000)
+    times = np.concatenate(([0.0], np.cumsum(spacing)))
+    times = times[times < READS[-1] + 50e-9]
 
     finals = gain * ALPHA * stage_gain.LEVELS
     starts = np.zeros(finals.size) if start is None else np.asarray(start, dtype=float)
@@ -64,7 +101,11 @@ def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None):
         fired = (times > read + 2e-9) & (times < read + 20e-9)
         bits[:due, fired] = 1.2
 
-    table = {"time": times, "v(clk)": np.zeros(times.size),
+    clock, pd, master = lock_traces(times, steps)
+    table = {"time": times, "v(clk)": clock, "v(pd)": pd,
+             "v(xamp.mop)": 0.6 + master / 2, "v(xamp.mon)": 0.6 - master / 2,
+             "v(ft24)": np.full(times.size, 0.6 + TARGET / 2),
+             "v(ft8)": np.full(times.size, 0.6 - TARGET / 2),
              "v(topp)": 0.6 + top / 2, "v(topn)": 0.6 - top / 2,
              "v(outp)": level + vod / 2, "v(outn)": level - vod / 2}
     for m in range(stage_gain.FINE):
@@ -276,3 +317,77 @@ def test_stage_missing_column(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "v(outn)" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Gain lock
+# ------------------------------------------------------------------------------
+
+def test_lock_known_settling_and_error(tmp_path):
+    write_record(tmp_path / "stage_gain.dat")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # 0.202 exp(-k / 1.5) falls within 1% at k = 5, the rise at 360 ns
+    assert figure(result.stdout, "lock_settle_ns") == pytest.approx(300.0, abs=0.5)
+    assert figure(result.stdout, "lock_error_pct") == pytest.approx(0.2, abs=0.01)
+
+
+def test_lock_half_target_reads_double(tmp_path):
+    write_record(tmp_path / "stage_gain.dat", steps=2 * LOCK_STEP)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "lock_error_pct") == pytest.approx(100.4, abs=0.1)
+
+
+def test_lock_late_outlier_moves_settling(tmp_path):
+    early = LOCK_STEP.copy()
+    early[2] = 1.5
+    late = LOCK_STEP.copy()
+    late[12] = 1.5
+    times = []
+    for steps in (early, late):
+        write_record(tmp_path / "stage_gain.dat", steps=steps)
+        result = run_post(tmp_path)
+        assert result.returncode == 0, result.stderr
+        times.append(figure(result.stdout, "lock_settle_ns"))
+    assert times[0] == pytest.approx(300.0, abs=0.5)
+    assert times[1] == pytest.approx(1e9 * (LOCK_RISE[13] - RELEASE), abs=0.5)
+
+
+def test_lock_that_never_settles_fails(tmp_path):
+    steps = 1.0 + 0.05 * (-1.0) ** np.arange(LOCK_STEP.size)
+    write_record(tmp_path / "stage_gain.dat", steps=steps)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not settle" in result.stderr
+
+
+def test_lock_without_power_down_column_fails(tmp_path):
+    write_record(tmp_path / "stage_gain.dat")
+    path = tmp_path / "stage_gain.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("v(pd)")
+    rows = [" ".join(v for k, v in enumerate(line.split()) if k != drop) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "v(pd) missing" in result.stderr
+
+
+def test_lock_settle_picks_the_last_excursion():
+    from meadow.post import lock
+    reads = 60e-9 + 50e-9 * np.arange(1, 21)
+    base = np.full(reads.size, 1.0)
+    first, second = base.copy(), base.copy()
+    first[3], second[9] = 1.05, 0.95
+    both = base.copy()
+    both[3], both[9] = 1.05, 0.95
+    swapped = base.copy()
+    swapped[3], swapped[9] = 0.95, 1.05
+    assert lock.settle_ns(reads, first, 60e-9) == pytest.approx(250.0)
+    assert lock.settle_ns(reads, second, 60e-9) == pytest.approx(550.0)
+    assert lock.settle_ns(reads, both, 60e-9) == pytest.approx(550.0)
+    assert lock.settle_ns(reads, swapped, 60e-9) == pytest.approx(550.0)
+    with pytest.raises(ValueError):
+        lock.settle_ns(reads[:5], base[:5], 60e-9)

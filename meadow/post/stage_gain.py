@@ -3,15 +3,17 @@
 # ==============================================================================
 
 import math
+import os
 import sys
 
 import numpy as np
 
 from meadow import measure
+from meadow.post import lock
 
 FILE          = "stage_gain.dat"
 LEVELS        = np.arange(-4, 5) * 15e-3
-FIRST_READ    = 59.8e-9
+FIRST_READ    = 1059.8e-9   # the staircase starts once the lock takes small steps
 PERIOD        = 50e-9
 COUNT_DELAY   = 10e-9
 FINE          = 31
@@ -86,10 +88,22 @@ def settling(times, vod, read, spacing=SPACING):
 # Entry
 # ------------------------------------------------------------------------------
 
+def _environment(name):
+    if name not in os.environ:
+        raise ValueError(f"{name} is not set")
+    return float(os.environ[name])
+
+
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
-        trace = measure.traces(path)
+        names, data = measure.read_wrdata(path)
+        column = {name.lower(): k for k, name in enumerate(names)}
+
+        def trace(name):
+            if name not in column:
+                raise ValueError(f"{path}: column {name} missing")
+            return data[:, column[name]]
 
         times = trace("time")
         read = FIRST_READ + PERIOD * np.arange(LEVELS.size)
@@ -99,9 +113,9 @@ def main(argv):
         def at(name):
             return np.interp(read, times, trace(name))
 
-        vdd = measure.environment("SIGNOFF_VDD")
-        vrefp = measure.environment("SIGNOFF_VREFP")
-        vrefn = measure.environment("SIGNOFF_VREFN")
+        vdd = _environment("SIGNOFF_VDD")
+        vrefp = _environment("SIGNOFF_VREFP")
+        vrefn = _environment("SIGNOFF_VREFN")
         step = 2 * (vrefp - vrefn) / 32
         bits = [trace(f"v(f{m})") for m in range(FINE)]
 
@@ -117,6 +131,16 @@ def main(argv):
 
         counts = flash_count(times, bits, read, vdd / 2)
         due = ideal_count(out, step)
+
+        # gain lock: release, master steps, small-step reads
+        _, falls = measure.edges(times, trace("v(pd)"), vdd / 2)
+        if falls.size != 1:
+            raise ValueError(f"{path}: {falls.size} power-down releases, one expected")
+        reads, ratios = lock.master_steps(times, trace("v(clk)"),
+                                          trace("v(xamp.mop)") - trace("v(xamp.mon)"),
+                                          trace("v(ft24)") - trace("v(ft8)"), vdd, falls[0] + PERIOD)
+        settle = lock.settle_ns(reads, ratios, falls[0])
+        small = ratios[(reads > read[0] - PERIOD) & (reads <= read[-1])]
     except ValueError as error:
         print(f"stage_gain: {error}", file=sys.stderr)
         return 1
@@ -134,6 +158,10 @@ def main(argv):
     print("output_cm_mv: " + " ".join(f"{1e3 * v:.2f}" for v in common))
     print(f"decision_cm_mv = {1e3 * np.mean(common):.2f}")
     print(f"decision_cm_low_mv = {1e3 * np.min(common):.2f}")
+    print("master_step: " + " ".join(f"{r:.4f}" for r in ratios))
+    print(f"lock_error_pct = {100 * (np.mean(small) - 1):.3f}")
+    print(f"lock_ripple_pct = {100 * np.std(small):.3f}")
+    print(f"lock_settle_ns = {settle:.1f}")
     return 0
 
 
