@@ -11,16 +11,19 @@ sine: -1 dBFS at 29/64 fs through the whole converter
 .param swing = {0.5 * 0.8913 / 2}
 vinp INPS 0 sin({vcm} {swing}  {fin} 0)
 vinn INNS 0 sin({vcm} {-swing} {fin} 0)
-vpd  PDS  0 0
+* Released from power-down at 60 ns, as after a transmit event, so the
+* gain lock starts from its power-down state. The 64 recorded conversions
+* begin at the 21st sampling fall, after DV has risen.
+vpd  PDS  0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 
-* 4 warm-up conversions, 64 recorded, 2 of latency
+* 20 warm-up conversions, 64 recorded, 2 of latency
 .control
 save v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv) v(VDDA) v(VDDD) v(REFPS) v(REFNS) v(VCMS) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-tran 250p 3510n
+tran 250p 4330n
 
 * power of the macro's five supplies, the clock buffer's bench supply aside
 let supply = v(VDDA) * i(vdda) + v(VDDD) * i(vddd) + v(REFPS) * i(vrefp) + v(REFNS) * i(vrefn) + v(VCMS) * i(vcm)
-meas tran supply_avg avg supply from=235n to=3435n
+meas tran supply_avg avg supply from=1035n to=4235n
 let power_mw = -1e3 * supply_avg
 print power_mw
 set wr_singlescale

@@ -1051,3 +1051,23 @@ conversion, and it still stood at 1.010 at the last read, so the post
 script found no settled value for lock_settle and lock_error came to
 2.95% over the staircase. lock_settle misses at every corner. The
 converter keeps the continuous lock.
+
+59. Sampled lock: large steps inside the common-mode loop's start
+=================================================================
+
+At ss_1v08_0 the amplifier's outputs stay at the supply until about
+350 ns after the release, fall to 0.78 V at 400 ns and undershoot to
+0.35 V at 650 ns before the common-mode loop brings them back to 0.61 V
+at 800 ns (lock_run on the lock's branch, commit "Gain lock: drop the
+unused LATE2 delay", release at 0 ns). The six large steps fall inside
+that swing. They took VLK from 0.607 V to 0.449 V while the master's step
+read 0.81 to 0.98 of its target with the outputs 0.59 to 0.35 V low, so
+the step read 1.037 once the common mode had recovered. The small steps
+then moved it by 0.4 to 0.6% a conversion and brought it to 1.000 at
+1200 ns.
+
+The lock cannot settle within 700 ns at this corner while the common
+mode itself needs 800 ns, so the lock rows stay open there. Either the
+common-mode loop must settle before the large steps begin, or the large
+steps must wait for a common-mode window and run on after it, which a
+fixed wake count cannot give without moving DV.

@@ -16,11 +16,15 @@ from meadow import chain, measure
 
 FILE       = "ramp.dat"
 LSB        = 1.0 / 256
-WARM_UP    = 4
+WARM_UP    = 20
 POINTS     = 64
 EDGE       = 200e-12
 PERIOD     = 50e-9
 FIRST_RISE = 10e-9
+
+# Released from power-down, so the gain lock starts as after a transmit
+# event; the warm-up ends after DV has risen.
+RELEASE    = 60e-9
 
 
 def levels():
@@ -39,13 +43,14 @@ def staircase(values):
 
 def body(inputs):
     vcm = float(os.environ["SIGNOFF_VCM"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     stop = FIRST_RISE + (len(inputs) + chain.LATENCY + 1) * PERIOD
     vectors = "v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)"
     return "\n".join([
         chain.inline(chain.ROOT / "benches/chain.inc"),
         f"vinp INPS 0 pwl({staircase(vcm + inputs / 2)})",
         f"vinn INNS 0 pwl({staircase(vcm - inputs / 2)})",
-        "vpd PDS 0 0",
+        f"vpd PDS 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)",
         ".control",
         f"save {vectors}",
         f"tran 250p {stop:.4e}",
@@ -58,10 +63,13 @@ def body(inputs):
 
 def report(path):
     """Codes and transfer error of a ramp record after its warm-up."""
-    _, codes, _ = chain.read_codes(path)
+    _, codes, valid = chain.read_codes(path)
     if codes.size < WARM_UP + POINTS:
         raise ValueError(f"{path}: {codes.size} codes, expected {WARM_UP + POINTS}")
     record = codes[WARM_UP:WARM_UP + POINTS]
+    invalid = POINTS - int(valid[WARM_UP:WARM_UP + POINTS].sum())
+    if invalid:
+        raise ValueError(f"{path}: {invalid} codes of the ramp not flagged valid by DV")
     print("ramp codes: " + " ".join(str(code) for code in record))
     print(f"ramp_error_lsb = {measure.transfer_error_lsb(levels(), record, lsb=LSB):.3f}")
 

@@ -25,9 +25,10 @@ def steps(times, events, initial):
     return np.interp(times, points_t, points_v)
 
 
-def write_codes(path, codes, drop=()):
+def write_codes(path, codes, drop=(), valid=None):
     """A chain record whose code n is read after the fall LATENCY periods
-    past sampling fall n, as chain.read_codes reads it."""
+    past sampling fall n, as chain.read_codes reads it. DV follows valid,
+    one flag a code, and is high throughout without it."""
     codes = [int(code) for code in codes]
     falls = FIRST_FALL + PERIOD * np.arange(len(codes) + LATENCY)
     end = falls[-1] + READ + PERIOD / 4
@@ -41,7 +42,11 @@ def write_codes(path, codes, drop=()):
     for bit in range(7, -1, -1):
         columns[f"v(d{bit})"] = steps(times, [(t, VDD * ((c >> bit) & 1)) for t, c in outputs],
                                       0.0)
-    columns["v(dv)"] = np.full(times.size, VDD)
+    if valid is None:
+        columns["v(dv)"] = np.full(times.size, VDD)
+    else:
+        flags = [(t, VDD * bool(flag)) for (t, _), flag in zip(outputs, valid)]
+        columns["v(dv)"] = steps(times, flags, 0.0)
 
     names = [name for name in columns if name not in drop]
     data = np.column_stack([columns[name] for name in names])

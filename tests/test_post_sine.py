@@ -16,7 +16,7 @@ from post_runs import figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-WARM_UP = [0, 255, 0, 255]
+WARM_UP = [0, 255] * (sine.WARM_UP // 2)
 
 
 def quantised_sine(amplitude=0.8913):
@@ -136,9 +136,18 @@ def test_missing_vector_fails(record, capsys, vector):
 
 def test_short_record_fails(record, capsys):
     write_codes(record, WARM_UP + list(quantised_sine())[:-1])
-    assert_fails(*run(record, capsys), "67 codes, expected 68")
+    expected = len(WARM_UP) + sine.RECORD
+    assert_fails(*run(record, capsys), f"{expected - 1} codes, expected {expected}")
 
 
 def test_empty_record_fails(record, capsys):
     record.write_text("")
     assert_fails(*run(record, capsys), "no data rows")
+
+
+def test_code_not_flagged_valid_fails(record, capsys):
+    # DV still low for the first code of the record
+    codes = WARM_UP + list(quantised_sine())
+    valid = [n > len(WARM_UP) for n in range(len(codes))]
+    write_codes(record, codes, valid=valid)
+    assert_fails(*run(record, capsys), "1 codes of the record not flagged valid by DV")

@@ -26,13 +26,14 @@ def bench(tmp_path, monkeypatch):
     """A bench folder whose deck run writes the given codes, or nothing."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     decks = []
 
-    def simulate(codes=None, spoil=None):
+    def simulate(codes=None, spoil=None, valid=None):
         def run_deck(name, body):
             decks.append((name, body))
             if codes is not None:
-                path = write_codes(tmp_path / ramp.FILE, codes)
+                path = write_codes(tmp_path / ramp.FILE, codes, valid=valid)
                 if spoil:
                     spoil(path)
             return ""
@@ -114,6 +115,13 @@ def test_wrong_gain_fails(bench, capsys, name, codes):
 # Records that must fail
 # ------------------------------------------------------------------------------
 
+def test_code_not_flagged_valid_fails(bench, capsys):
+    # DV falls for the last two points of the ramp
+    codes = WARM_UP + list(CENTRES)
+    bench(codes, valid=[n < len(codes) - 2 for n in range(len(codes))])
+    assert_fails(*run(capsys), "2 codes of the ramp not flagged valid by DV")
+
+
 def test_no_record_written_fails(bench, capsys):
     bench(None)
     assert_fails(*run(capsys), "no such file")
@@ -149,7 +157,8 @@ def test_record_with_a_short_line_fails(bench, capsys):
 
 def test_short_record_fails(bench, capsys):
     bench(WARM_UP + list(CENTRES)[:-1])
-    assert_fails(*run(capsys), "67 codes, expected 68")
+    expected = ramp.WARM_UP + ramp.POINTS
+    assert_fails(*run(capsys), f"{expected - 1} codes, expected {expected}")
 
 
 def test_missing_vector_fails(tmp_path, capsys):
