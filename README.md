@@ -102,12 +102,24 @@ counts after the synchroniser.
 
 The amplifier is a 24 um by 0.3 um NMOS pair with NMOS cascodes, rppd tails
 and degeneration, rppd loads of seven units, and PMOS bleeders that feed the
-cascode sources. A quarter-size master with the same unit ratios, driven
-from the references by a 19.75 to 1 rppd string around VCMI, is held by a
-two-stage error amplifier at sixteen fine segments, and the pair current
-follows it through the VCMI replica in ra_bias. A second loop senses the
-outputs through two strings of long rppd units and trims the cascode-source
-currents until the output common mode equals the fine ladder's centre tap.
+cascode sources. A second loop senses the outputs through two strings of
+long rppd units and trims the cascode-source currents until the output
+common mode equals the fine ladder's centre tap.
+
+The stage gain is held by a sampled lock. A quarter-size master, with the
+same unit ratios and four DAC units a side, is clocked like the main stage:
+its bottom plates track VCM and step by two fine segments in the residue
+phase, so its output moves by alpha A times that step. The step is read at
+the end of tracking and again when the fine flash fires, and the difference
+is compared with sixteen fine segments (taps 24 and 8) through two
+capacitors, so the master's offset cancels. A gated transconductor moves
+VLK by about half the error in each of the six conversions after the
+freeze, and a comparator behind a preamplifier and a second correlated
+double sampling then moves it by one charge packet a conversion. VLK sets
+the pair current through the VCMI replica in ra_bias. The logic's wake
+count sets the freeze (seven conversions after the release) and the switch
+to small steps (six more), and DV rises two conversions after that.
+
 The following table gives the gain budget at each corner, from ra_gain,
 ra_hd3 and stage_gain of the same run (schematic).
 
