@@ -1071,3 +1071,29 @@ mode itself needs 800 ns, so the lock rows stay open there. Either the
 common-mode loop must settle before the large steps begin, or the large
 steps must wait for a common-mode window and run on after it, which a
 fixed wake count cannot give without moving DV.
+
+60. Converter records taken while the sampled lock settled
+==========================================================
+
+With the sampled lock in the converter, the sine gave 42.44 dB at
+tt_1v20_27 and 26.85 dB at ss_1v08_0, and the ramp 10.96 LSB at
+ss_1v08_0 (the first sign-off run on the lock's converter). The decks held
+PD low from the start and recorded from the fifth conversion, long before
+DV, so the record began while VLK still moved from wherever the operating
+point had left it. The code errors lay in the first 8 samples at
+tt_1v20_27 and in the first 47 at ss_1v08_0, and the rest of each record
+was within a code of the fit. Both decks now start in power-down, release
+at 60 ns as after a transmit event, and record from the 21st conversion.
+Their scripts refuse a record in which any code is not flagged valid by DV.
+
+61. Chain decks stopped at the gain lock's reset
+================================================
+
+The wake deck stopped with 'timestep too small' and no node named at
+320.6 ns at tt_1v20_27 and at 1015.8 ns at ff_1v32_0, and the ramp at
+2461.3 ns and 720.6 ns at tt_1v20_27. Each stop lies 6 to 11 ns after a
+CLK rise, where LATE rises, HOLD falls and the reset switches of X, C2
+and Z close. A rerun of the wake deck at tt_1v20_27 with 1 TOhm from
+every node to ground (the option rshunt) ran through that edge, and a
+16 fF top plate loses about 3e-6 of its charge in a conversion through
+it, so the option is now set for every bench.
