@@ -31,10 +31,11 @@ vinn INNS 0 {vcm - vin / 2}
 vpds PDL 0 pwl(0 {vdd} 183n {vdd} 183.2n 0 1445n 0 1445.2n {vdd} 1537n {vdd} 1537.2n 0)
 rpds PDL PDS 1
 
-* VLK starts at a rail, as a sampled lock's integrator would after a long
-* power-down. The present continuous lock pulls VLK to VDDA in power-down,
-* so the start only matters once the sampled lock is in. A vlk_start above
-* the supply starts it at VDDA, so 1.32 covers every corner.
+* VLK starts at a rail, as the integrator's capacitor would be after a
+* leak. Power-down connects VLK to VCM in ra_bias, so the first release
+* must show that this happens within the deck's 183 ns of power-down, and
+* the second starts from VCM. A vlk_start above the supply starts it at
+* VDDA, so 1.32 covers every corner.
 .param vlk_start = 0
 .ic v(xadc.vlk)={min(vlk_start, vdd)}
 
