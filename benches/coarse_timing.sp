@@ -213,18 +213,21 @@ foreach k 0 7 13
       let source = v(inps) - v(inns)
       let at_open = 9
       meas tran at_open find source at=$text_open
-      let decision = -1
+      let decision = -9
       meas tran decision find v(c$k) at=11.5n
       set text_decision = $&decision
       destroy $curplot
       setplot $keep
       let decision = $text_decision
-      if decision < 0
+      if decision < -1
         echo "Error: decision of comparator $k not read"
         quit 1
       end
       * a high decision on a rising ramp means the input had passed the trip
-      let high = decision > half_supply
+      let high = 0
+      if decision > half_supply
+        let high = 1
+      end
       if (m = 0 & high) | (m = 1 & ~high)
         let early = cross
       else

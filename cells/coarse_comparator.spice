@@ -1,37 +1,77 @@
 * ==========================================================================
-* coarse_comparator.spice   StrongARM comparator of the coarse flash
+* coarse_comparator.spice   sampled StrongARM of the coarse flash
 * ==========================================================================
-* PMOS inputs with small gates. All 14 comparators hang on INP and INN,
-* behind the bench's 100 Ohm, and as they fire their tails kick the
-* strongly conducting gate of each outer comparator up by tens of mV, while
-* its ladder tap serves only two comparators. The outer thresholds moved by
-* 41 mV with 3 um by 0.7 um inputs and by about 10 mV with 1 um by 0.35 um
-* (coarsebank runs, tt). An NMOS cut with 18 um inputs kept the outer
-* comparators from firing at all.
+* INP, INN and both ladder taps are sampled onto the comparator's own hold
+* capacitors as CLK rises, at the same edge that opens the DAC's top
+* plates, and the StrongARM fires two gate delays later on what is held.
+* Its kick then lands on the hold capacitors and never on INP and INN, and
+* it may take as long as it needs to decide.
 
 .subckt coarse_comparator INP INN REFP REFN CLK OUT OUTB VDDA VSS
 
 * ------------------------------------------------------------------------
-* Clock inverter
+* Clocks
 * ------------------------------------------------------------------------
-* drives the tail and reset gates with sharp edges
-XCKN  CLKB  CLK   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XCKP  CLKB  CLK   VDDA  VDDA  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* CLKB opens the NMOS halves of the sampling switches, CLK the PMOS
+* halves. FIREB starts the StrongARM two stages later, after the switches
+* are off, so the tail's kick stays off the inputs.
+XCKN  CLKB  CLK   VSS   VSS   sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+XCKP  CLKB  CLK   VDDA  VDDA  sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.74u
+XDLN  CLKD  CLKB  VSS   VSS   sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XDLP  CLKD  CLKB  VDDA  VDDA  sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XFRN  FIREB CLKD  VSS   VSS   sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XFRP  FIREB CLKD  VDDA  VDDA  sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+
+* ------------------------------------------------------------------------
+* Sampling network
+* ------------------------------------------------------------------------
+* The DAC samples with the lag of its top-plate short and of the input
+* node, about 0.6 ns at ss_1v08_0 (coarse_timing). Each input reaches its
+* hold capacitor through an rppd strip of about 5 kOhm and a transmission
+* gate, so the comparator lags about as much. The centre comparators lag
+* about 0.4 ns more than the outer ones at ss_1v08_0, and three times
+* wider gates with a longer strip did not narrow that.
+XRIP  INP   AIP   VSS   rppd w=1u l=18.5u b=0
+XRIN  INN   AIN   VSS   rppd w=1u l=18.5u b=0
+XRRP  REFP  ARP   VSS   rppd w=1u l=18.5u b=0
+XRRN  REFN  ARN   VSS   rppd w=1u l=18.5u b=0
+
+XSIN  AIP   CLKB  GIP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSIP  AIP   CLK   GIP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSNN  AIN   CLKB  GIN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSNP  AIN   CLK   GIN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSPN  ARP   CLKB  GRP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSPP  ARP   CLK   GRP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSRN  ARN   CLKB  GRN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSRP  ARN   CLK   GRN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+
+* Half of each hold capacitor returns to FIREB. As the StrongARM fires,
+* FIREB falls and pulls all four gates down by about 0.3 V, so the PMOS
+* pair runs with 0.3 V more drive. Held at 0.6 V the centre comparators'
+* gates had about 0.4 V of VSG at ss_1v08_0 and took over 5 ns to decide
+* (coarse_timing), as the tail's rise also lifts the held gates.
+XHIP  GIP   VSS    cap_cmim w=3.2u l=3.2u
+XHIN  GIN   VSS    cap_cmim w=3.2u l=3.2u
+XHRP  GRP   VSS    cap_cmim w=3.2u l=3.2u
+XHRN  GRN   VSS    cap_cmim w=3.2u l=3.2u
+XLIP  GIP   FIREB  cap_cmim w=3.2u l=3.2u
+XLIN  GIN   FIREB  cap_cmim w=3.2u l=3.2u
+XLRP  GRP   FIREB  cap_cmim w=3.2u l=3.2u
+XLRN  GRN   FIREB  cap_cmim w=3.2u l=3.2u
 
 * ------------------------------------------------------------------------
 * Tail and input pairs
 * ------------------------------------------------------------------------
-* tail: minimum length, scaled with the inputs
-XT    TAIL  CLKB  VDDA  VDDA  sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XT    TAIL  FIREB VDDA  VDDA  sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
 
-* inputs: small for the kick, at the cost of offset: sigma Vt 2.2/sqrt(0.35)
-* = 3.7 mV a device, against the 4 mV sigma of the redundancy budget
-* INP and REFN share DP, INN and REFP share DQ, so the latch decides
+* All four devices count in the offset, 2.2 mV um / sqrt(2.4 um2) each,
+* so about 2.8 mV at the centre taps.
+* GIP and GRN share DP, GIN and GRP share DQ, so the latch decides
 * on (INP - INN) - (REFP - REFN).
-XI1   DP    INP   TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XR1   DP    REFN  TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XI2   DQ    INN   TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XR2   DQ    REFP  TAIL  VDDA  sg13_lv_pmos w=1u l=0.35u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XI1   DP    GIP   TAIL  VDDA  sg13_lv_pmos w=4u l=0.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XR1   DP    GRN   TAIL  VDDA  sg13_lv_pmos w=4u l=0.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XI2   DQ    GIN   TAIL  VDDA  sg13_lv_pmos w=4u l=0.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XR2   DQ    GRP   TAIL  VDDA  sg13_lv_pmos w=4u l=0.6u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * ------------------------------------------------------------------------
 * Latch
@@ -43,18 +83,11 @@ XLP2  XH    XL    DQ    VDDA  sg13_lv_pmos w=1u l=0.2u ad=0.29p as=0.29p pd=2.58
 XLN1  XL    XH    VSS   VSS   sg13_lv_nmos w=0.5u l=0.2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XLN2  XH    XL    VSS   VSS   sg13_lv_nmos w=0.5u l=0.2u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* reset to VSS while CLK is low, minimum width against 25 ns of reset
-XS1   XL    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS2   XH    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS3   DP    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS4   DQ    CLKB  VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-
-* ------------------------------------------------------------------------
-* Kickback
-* ------------------------------------------------------------------------
-* No dummies on CLKB here. They act at the CLKB edge, the 100 Ohm source has
-* restored the input before the tail's kick arrives, and with them the
-* outer thresholds moved further (coarsebank runs, tt).
+* reset to VSS while CLK is low
+XS1   XL    FIREB VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS2   XH    FIREB VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS3   DP    FIREB VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS4   DQ    FIREB VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ------------------------------------------------------------------------
 * NOR set-reset latch

@@ -34,12 +34,10 @@ xtrack   TRACKB CK DL10    VDDA VSS sg13g2_nand2_1
 xph1e    PH1E  TRACKB      VDDA VSS sg13g2_inv_4
 xph1eb   PH1EB PH1E        VDDA VSS sg13g2_inv_8
 
-* Bottom-plate phase, nine stages behind PH1E, about 1.4 ns at tt by the
-* stage delay (not measured on its own). The bottom-plate switches
-* inject charge into INP and INN as they open, by an amount that follows
-* the signal, and the coarse flash integrates in the first few hundred ps
-* after the fall. Opened 0.3 ns after PH1E, they moved the outer coarse
-* thresholds by about 40 mV.
+* Bottom-plate phase, nine stages behind PH1E. PH1 must fall after every
+* coarse latch has decided, which the level-shifted coarse comparators do
+* with time to spare (coarse_timing). The bottom-plate switches are eight
+* times the first cut's, so PH1 and PH1B get sixteen-fold drivers.
 xbl1     TRACKB BL1        VDDA VSS phase_delay
 xbl2     BL1   BL2         VDDA VSS phase_delay
 xbl3     BL2   BL3         VDDA VSS phase_delay
@@ -50,7 +48,7 @@ xbl7     BL6   BL7         VDDA VSS phase_delay
 xbl8     BL7   BL8         VDDA VSS phase_delay
 xbl9     BL8   BL9         VDDA VSS phase_delay
 xbl10    BL10  BL9         VDDA VSS sg13g2_inv_1
-xph1     PH1   BL10        VDDA VSS sg13g2_inv_8
+xph1     PH1   BL10        VDDA VSS sg13g2_inv_16
 xph1b    PH1B  PH1         VDDA VSS sg13g2_inv_16
 
 * Residue phase, eight stages behind CK and never before PH1 has fallen. It
@@ -69,9 +67,9 @@ xph2     PH2   PH1 RL8     VDDA VSS sg13g2_nor2_2
 xph2b    PH2B  PH2         VDDA VSS sg13g2_inv_2
 
 * comparator clocks
-xcoarse1 CCB   CK PD       VDDA VSS sg13g2_nor2_1
-xcoarse2 CC    CCB         VDDA VSS sg13g2_inv_2
-xclkc    CLKC  CC          VDDA VSS sg13g2_inv_8
+xcoarse1 CCB   CK PD       VDDA VSS sg13g2_nor2_2
+xcoarse2 CC    CCB         VDDA VSS sg13g2_inv_4
+xclkc    CLKC  CC          VDDA VSS sg13g2_inv_16
 xfine1   CFB   CK PDB      VDDA VSS sg13g2_nand2_1
 xclkf    CLKF  CFB         VDDA VSS sg13g2_inv_8
 

@@ -85,8 +85,8 @@ xfixnn   INN TOPN VREFP VREFN PH1 PH1B VDDA  PH2   VDDA VSS dac_unit
 * ----------------------------------------------------------------------------
 
 .subckt dac_unit IN TOP VREFP VREFN PH1 PH1B GP GN VDDA VSS
-xtrackn  IN  PH1   BOT   VSS  sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u       $ with xtrackp 4.8 kOhm worst (0.5 V, ss 1.08 V), 16 in parallel give tau 77 ps
-xtrackp  IN  PH1B  BOT   VDDA sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=12.58u      $ twice xtrackn
+xtrackn  IN  PH1   BOT   VSS  sg13_lv_nmos w=24u l=0.13u ng=8 ad=3.48p as=4.35p pd=30.32u ps=38.28u  $ 8x the first cut (13.5 kOhm at 0.55 V, ss_1v08_0), for 0.3 mV rms of tracking error
+xtrackp  IN  PH1B  BOT   VDDA sg13_lv_pmos w=48u l=0.13u ng=16 ad=6.96p as=7.83p pd=60.64u ps=68.6u $ twice xtrackn
 xrefp    BOT GP    VREFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ VSG 0.85 V, settles 16 fF in 50 ps
 xrefn    BOT GN    VREFN VSS  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u       $ VGS 0.73 V at 1.08 V
 xcap     TOP BOT   cap_cmim w=3.2u l=3.2u                                                              $ 16 fF with its fringe; top metal faces the floating node

@@ -35,10 +35,16 @@ def opening_times(times):
     return np.arange(35.3e-9, times[-1], PERIOD)
 
 
-def error_pattern(opens, rms, seed=5):
+def coarse_count(vin):
+    """Coarse comparators fired for a differential input, thresholds (2k-1)/32 V."""
+    thresholds = (2 * np.arange(-6, 8) - 1) * 0.5 / 16
+    return int(np.sum(vin > thresholds))
+
+
+def error_pattern(opens, counts, rms, seed=5):
     """A fixed pattern of rms at the openings, with no part the fit can take."""
     w = 2 * math.pi * FIN
-    basis = np.column_stack([np.cos(w * opens), np.sin(w * opens), np.ones_like(opens)])
+    basis = np.column_stack([np.cos(w * opens), np.sin(w * opens), np.ones_like(opens), counts])
     pattern = np.random.default_rng(seed).standard_normal(opens.size)
     pattern -= basis @ np.linalg.lstsq(basis, pattern, rcond=None)[0]
     return rms * pattern / np.sqrt(np.mean(pattern ** 2))
@@ -50,19 +56,23 @@ def write_record(directory, alpha=ALPHA, lag=LAG, error=ERROR, sign=-1.0, drop=N
 
     # PH1E with 100 ps edges, crossing VDD/2 exactly at each opening
     opens = opening_times(times)
+    counts = np.array([coarse_count(2 * SWING * math.sin(2 * math.pi * FIN * opening))
+                       for opening in opens])
     corners, levels = [0.0], [VDD]
     for opening in opens:
         corners += [opening - 50e-12, opening + 50e-12, opening + 26.65e-9, opening + 26.75e-9]
         levels += [VDD, 0.0, 0.0, VDD]
     phase = np.interp(times, corners, levels)
     held = np.zeros_like(times)
-    recorded = opens[(opens > track.WARM_UP * PERIOD)][:track.RECORDED]
+    chosen = np.nonzero(opens > track.WARM_UP * PERIOD)[0][:track.RECORDED]
     errors = np.zeros_like(opens)
-    errors[np.isin(opens, recorded)] = error_pattern(recorded, error)
-    for opening, extra in zip(opens, errors):
+    errors[chosen] = error_pattern(opens[chosen], counts[chosen], error)
+    coarse = np.zeros((track.COARSE, times.size))
+    for opening, count, extra in zip(opens, counts, errors):
         hold = (times >= opening) & (times < opening + PERIOD - 0.3e-9 + 2e-9)
-        value = sign * alpha * (2 * SWING * math.sin(2 * math.pi * FIN * (opening - lag)) + extra)
-        held[hold] = value
+        sample = 2 * SWING * math.sin(2 * math.pi * FIN * (opening - lag))
+        held[hold] = sign * alpha * (sample - (count - 7) * 0.5 / 8 + extra)
+        coarse[:count, (times >= opening + 1e-9) & (times < opening + PERIOD + 1e-9)] = VDD
 
     columns = {
         "v(clk)": clock(times),
@@ -71,9 +81,9 @@ def write_record(directory, alpha=ALPHA, lag=LAG, error=ERROR, sign=-1.0, drop=N
         "v(topn)": VCM - held / 2,
         "v(inps)": VCM + source / 2,
         "v(inns)": VCM - source / 2,
-        "v(inp)": VCM + source / 2,
-        "v(inn)": VCM - source / 2,
     }
+    for k in range(track.COARSE):
+        columns[f"v(c{k})"] = coarse[k]
     if drop:
         columns.pop(drop)
     names = ["time"] + list(columns)
@@ -116,6 +126,24 @@ def test_samples_of_the_wrong_sign_fail(tmp_path):
     assert "not minus the input" in result.stderr
 
 
+def test_a_flash_that_never_fires_fails(tmp_path):
+    write_record(tmp_path)
+    record = tmp_path / track.FILE
+    lines = record.read_text().splitlines()
+    names = lines[0].split()
+    columns = [names.index(f"v(c{k})") for k in range(track.COARSE)]
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        for column in columns:
+            fields[column] = "0"
+        rows.append(" ".join(fields))
+    record.write_text("\n".join([lines[0]] + rows) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not cross the flash" in result.stderr
+
+
 def test_a_sampler_that_holds_nothing_fails(tmp_path):
     write_record(tmp_path, alpha=0.0, error=0.0)
     result = run_post(tmp_path)
@@ -149,7 +177,7 @@ def test_garbled_row_fails(tmp_path):
 def test_fit_recovers_a_known_sine():
     times = np.linspace(0.0, 1e-6, 40)
     values = 0.3 * np.cos(2 * math.pi * FIN * times + 0.4) + 0.01
-    amplitude, offset, residual = track.fit_sine(times, values, FIN)
+    amplitude, offset, _, residual = track.fit_sine(times, values, FIN)
     assert abs(amplitude) == pytest.approx(0.3, rel=1e-9)
     assert math.atan2(amplitude.imag, amplitude.real) == pytest.approx(0.4, abs=1e-9)
     assert offset == pytest.approx(0.01, abs=1e-12)
