@@ -31,19 +31,21 @@ XFRP  FIREB CLKD  VDDA  VDDA  sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p p
 * gate, so the comparator lags about as much. The centre comparators lag
 * about 0.4 ns more than the outer ones at ss_1v08_0, and three times
 * wider gates with a longer strip did not narrow that.
-XRIP  INP   AIP   VSS   rppd w=1u l=18.5u b=0
-XRIN  INN   AIN   VSS   rppd w=1u l=18.5u b=0
-XRRP  REFP  ARP   VSS   rppd w=1u l=18.5u b=0
-XRRN  REFN  ARN   VSS   rppd w=1u l=18.5u b=0
+XSIN  INP   CLKB  AIP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSIP  INP   CLK   AIP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSNN  INN   CLKB  AIN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSNP  INN   CLK   AIN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSPN  REFP  CLKB  ARP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSPP  REFP  CLK   ARP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+XSRN  REFN  CLKB  ARN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XSRP  REFN  CLK   ARN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
 
-XSIN  AIP   CLKB  GIP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
-XSIP  AIP   CLK   GIP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
-XSNN  AIN   CLKB  GIN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
-XSNP  AIN   CLK   GIN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
-XSPN  ARP   CLKB  GRP   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
-XSPP  ARP   CLK   GRP   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
-XSRN  ARN   CLKB  GRN   VSS   sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
-XSRP  ARN   CLK   GRN   VDDA  sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.16u ps=19.74u
+* The strips sit behind the switches. In front of them the converter's
+* operating point at ss_1v08_0 did not converge (sine).
+XRIP  AIP   GIP   VSS   rppd w=1u l=18.5u b=0
+XRIN  AIN   GIN   VSS   rppd w=1u l=18.5u b=0
+XRRP  ARP   GRP   VSS   rppd w=1u l=18.5u b=0
+XRRN  ARN   GRN   VSS   rppd w=1u l=18.5u b=0
 
 * Half of each hold capacitor returns to FIREB. As the StrongARM fires,
 * FIREB falls and pulls all four gates down by about 0.3 V, so the PMOS
