@@ -34,8 +34,15 @@ xcin     RIN   VSS         cap_cmim w=8u l=8u            $ about 100 fF, as xcip
 xreplica RIP RIN RIN RIN CLKF DONEB VDDA VSS phase_replica
 
 * GO rises once the replica has decided, and stays high in power-down so
-* that the top plates sit on VCMI
-xgo      GO    DONEB PDB   VDDA VSS sg13g2_nand2_1
+* that the top plates sit on VCMI. An RC timeout of about 10 ns after CK
+* rises (TIMEB) raises it as well, so that tracking starts even if the
+* replica never fires, and so that the operating point with CLK high has
+* the top plates on VCMI. Without it the sine deck lost its operating
+* point at ss_1v08_0.
+xtor     CK    TRC         VSS  rppd w=0.5u l=100u b=0   $ 52 kOhm
+xtoc     TRC   VSS         cap_cmim w=13.5u l=13.5u      $ about 270 fF, 14 ns with xtor
+xtoi     TIMEB TRC         VDDA VSS sg13g2_inv_1
+xgo      GO    DONEB TIMEB PDB VDDA VSS sg13g2_nand3_1
 
 * PH2 falls after six stages and PH1E rises two stages later
 xdl1     GO    DL1         VDDA VSS phase_delay
