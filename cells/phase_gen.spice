@@ -44,7 +44,10 @@ xtoc     TRC   VSS         cap_cmim w=13.5u l=13.5u      $ about 270 fF, 14 ns w
 xtoi     TIMEB TRC         VDDA VSS sg13g2_inv_1
 xgo      GO    DONEB TIMEB PDB VDDA VSS sg13g2_nand3_1
 
-* PH2 falls after six stages and PH1E rises two stages later
+* PH2 falls six stages after GO and PH1E two stages later. The latest fine
+* decision at 2 mV from a threshold then leads PH2 by 1.36 ns and PH1E by
+* 1.68 ns at ss_1v08_0 (fine_timing), against -2.9 and -2.5 ns when both
+* were timed from CK by the delay stages alone.
 xdl1     GO    DL1         VDDA VSS phase_delay
 xdl2     DL1   DL2         VDDA VSS phase_delay
 xdl3     DL2   DL3         VDDA VSS phase_delay
