@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables netlist typ crossings check test signoff clean
+.PHONY: all tables netlist typ crossings corners check test signoff clean
 
 all: netlist rtl
 
@@ -51,6 +51,21 @@ typ: netlist rtl
 
 crossings: netlist
 	$(PYTHON) crossings/run.py
+
+# ------------------------------------------------------------------------------
+# Model figures at the corners
+# ------------------------------------------------------------------------------
+# Each corner's block figures are recorded in build/model/figures by the
+# model bench's run at that corner; a corner without a record fails.
+
+MODEL_CORNERS := tt_1v20_27 ss_1v08_85 ss_1v08_0 ff_1v32_0
+
+corners:
+	@status=0 ; \
+	for corner in $(MODEL_CORNERS) ; do \
+	    $(PYTHON) -m meadow.model --corner $$corner --describe || status=1 ; \
+	done ; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
