@@ -19,7 +19,9 @@ from meadow import chain, measure, model
 FILE       = "ramp.dat"
 NODES_FILE = "ramp_nodes.dat"
 LSB        = 1.0 / 256
-WARM_UP    = 4
+# The sampled gain lock is frozen until DV rises 15 conversions after the
+# start and then takes its large steps, so the ramp waits 20 conversions.
+WARM_UP    = 20
 POINTS     = 64
 EDGE       = 200e-12
 PERIOD     = 50e-9
@@ -273,9 +275,18 @@ def sampling_body(vlk):
         "xladder VREFP VREFN PD " + " ".join(f"FT{tap}" for tap in range(31, 0, -1)) + " VDDA 0 fine_ladder",
         chain.inline(chain.ROOT / "benches/fine_flash.inc"),
         f"bheld HELD 0 v = {held_charge('p', 'topp')} - {held_charge('n', 'topn')}",
-        ".control",
-        "option sparse",
     ]
+
+    # The top plates of the main stage and of the lock's master float in
+    # the residue phase, so each is held at VCMI through 1 GH and 1 kOhm
+    # without noise, a short at DC and open above 20 Hz.
+    for node in ("TOPP", "TOPN", "xamp.mtp", "xamp.mtn"):
+        name = node.replace("xamp.", "").lower()
+        lines += [f"lhold{name} VCMIT HOLD{name.upper()} 1e9",
+                  f"rhold{name} HOLD{name.upper()} {node} 1k noisy=0"]
+
+    # ngspice-45 refuses .noise under KLU
+    lines += [".control", "option sparse"]
     for name, value in [("low", -PEAK), ("mid", 0.0), ("high", PEAK)]:
         lines += [
             f"alter @vsig[dc] = {value:.6f}",
@@ -283,22 +294,19 @@ def sampling_body(vlk):
             f"let tau_{name}_ps = -1e12 * ph(v(held)) / {omega}",
             f"echo \"tau_{name}_ps = $&tau_{name}_ps\"",
         ]
+
+    # the integrated plot that noise leaves current holds onoise_total
     lines += [
         "alter @vsig[dc] = 0",
         "noise v(held) vsig dec 20 1k 200g",
-        "setplot noise1",
-        "let total = integ(onoise_spectrum^2)",
-        "let ktc_uv = 1e6 * sqrt(total[length(total) - 1])",
+        "let ktc_uv = 1e6 * onoise_total",
         "echo \"ktc_uv = $&ktc_uv\"",
-        "setplot const",
     ]
     for name, level in phases.items():
         lines.append(f"alter @v{name}[dc] = {vdd * (1 - level)}")
     lines += [
         "noise v(outp, outn) vsig dec 20 10k 200g",
-        "setplot noise2",
-        "let total = integ(onoise_spectrum^2)",
-        "let amp_noise_uv = 1e6 * sqrt(total[length(total) - 1])",
+        "let amp_noise_uv = 1e6 * onoise_total",
         "echo \"amp_noise_uv = $&amp_noise_uv\"",
         ".endc",
     ]
@@ -332,10 +340,13 @@ def sampling_figures(log):
 
 def report(path):
     """Codes and transfer error of a ramp record after its warm-up."""
-    _, codes, _ = chain.read_codes(path)
+    _, codes, valid = chain.read_codes(path)
     if codes.size < WARM_UP + POINTS:
         raise ValueError(f"{path}: {codes.size} codes, expected {WARM_UP + POINTS}")
     record = codes[WARM_UP:WARM_UP + POINTS]
+    if not np.all(valid[WARM_UP:WARM_UP + POINTS]):
+        first = int(np.argmin(valid[WARM_UP:WARM_UP + POINTS]))
+        raise ValueError(f"{path}: DV is low at ramp point {first}")
     error = measure.transfer_error_lsb(levels(), record, lsb=LSB)
     print("ramp codes: " + " ".join(str(code) for code in record))
     print(f"ramp_error_lsb = {error:.3f}")

@@ -231,6 +231,22 @@ def test_garbled_record_fails(bench, capsys):
     assert_fails(*run(capsys), "not a number")
 
 
+def drop_dv(path):
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(dv)")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = "0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_codes_before_dv_fail(bench, capsys):
+    bench(WARM_UP + list(CENTRES), spoil=drop_dv)
+    assert_fails(*run(capsys), "DV is low at ramp point 0")
+
+
 def test_record_with_a_short_line_fails(bench, capsys):
     bench(WARM_UP + list(CENTRES), spoil=lambda path: garble(path, short=True))
     assert_fails(*run(capsys), "fields")
@@ -238,7 +254,8 @@ def test_record_with_a_short_line_fails(bench, capsys):
 
 def test_short_record_fails(bench, capsys):
     bench(WARM_UP + list(CENTRES)[:-1])
-    assert_fails(*run(capsys), "67 codes, expected 68")
+    count = ramp.WARM_UP + ramp.POINTS
+    assert_fails(*run(capsys), f"{count - 1} codes, expected {count}")
 
 
 def test_missing_vector_fails(tmp_path, capsys):
