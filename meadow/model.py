@@ -34,7 +34,18 @@ MISMATCH_SEED  = 13
 # ------------------------------------------------------------------------------
 # Voltages are differential. Coarse thresholds, DAC levels and the sampling
 # noise are referred to the input, the top-plate figures to the amplifier's
-# input and the fine thresholds and amplifier noise to its output.
+# input and the fine thresholds and amplifier noise to its output. The
+# model bench (meadow.ramp) takes every figure at its own corner:
+#
+#   vref_v, alpha, top_offset_v, dac_levels_v    ramp, top plates against the input at the fine decision
+#   amp_gain, amp_a3, amp_offset_v               ramp, outputs against top plates at the fine decision
+#   coarse_thresholds_v, fine_thresholds_v       ramp, ladder taps at the decision, moved to agree with every latch
+#   tracking_tau_s, tracking_tau_v2              sampling deck, AC of the charge frozen at the top-plate opening
+#   sampling_noise_v                             sampling deck, .noise of that charge while tracking
+#   amp_noise_v                                  sampling deck, .noise of the outputs in the residue phase
+#
+# The fine comparators' own noise and the coarse comparators' timing
+# against the top-plate opening are not in the model.
 
 SCALARS = (
     "vref_v",               # VREFP - VREFN
