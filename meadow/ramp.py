@@ -11,6 +11,7 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -54,7 +55,17 @@ def node_vectors():
     return [f"v({name})" for name in names]
 
 
-def body(inputs):
+# The deck stopped twice at tt_1v20_27 with 'timestep too small' and a
+# singular matrix on a PSP noise node, at 2.46 us and at 0.72 us. Every
+# node therefore gets 1 TOhm to ground, which moves a floating top plate
+# by about 1e-7 of its charge over a conversion. A deck that still stops
+# that way is run once more with reltol halved; the run says so.
+SHUNT   = ".options rshunt=1e12"
+RETRY   = ".options reltol=5e-4"
+STOPPED = "timestep too small"
+
+
+def body(inputs, options=(SHUNT,)):
     vcm = float(os.environ["SIGNOFF_VCM"])
     stop = FIRST_RISE + (len(inputs) + chain.LATENCY + 1) * PERIOD
     vectors = "v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(dv)"
@@ -64,6 +75,7 @@ def body(inputs):
         f"vinp INPS 0 pwl({staircase(vcm + inputs / 2)})",
         f"vinn INNS 0 pwl({staircase(vcm - inputs / 2)})",
         "vpd PDS 0 0",
+        *options,
         ".control",
         f"save {vectors} {nodes}",
         f"tran 250p {stop:.4e}",
@@ -382,7 +394,15 @@ def main(argv):
 
         ramp = levels()
         inputs = np.concatenate([np.full(WARM_UP, ramp[0]), ramp])
-        chain.run_deck("ramp", body(inputs))
+        try:
+            chain.run_deck("ramp", body(inputs))
+        except RuntimeError:
+            log = Path(path).with_name("ramp.log").read_text(errors="replace")
+            if STOPPED not in log.lower():
+                raise
+            print(f"note: the ramp deck stopped with '{STOPPED}' and was run again with '{RETRY}'")
+            os.replace(Path(path).with_name("ramp.log"), Path(path).with_name("ramp_first.log"))
+            chain.run_deck("ramp", body(inputs, (SHUNT, RETRY)))
         codes, error = report(path)
 
         readings = decisions(path, nodes_path, WARM_UP + POINTS)
