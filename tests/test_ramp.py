@@ -357,3 +357,62 @@ def test_sampling_deck_holds_both_phases(monkeypatch):
     assert "vph1 PH1 0 {vdd * 1}" in text and "alter @vph1[dc] = 0" in text
     assert "alter @vph2[dc] = 1.08" in text
     assert text.count("v(xdac.xunitp") == 14 and text.count("v(xdac.xfixn") == 2
+
+
+# ------------------------------------------------------------------------------
+# Numerical stops
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def stopping_bench(tmp_path, monkeypatch):
+    """A bench whose first ramp deck stops with the given log line."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27")
+    monkeypatch.setattr(model, "RECORDS", tmp_path / "figures")
+    decks = []
+
+    def simulate(line, stops=1):
+        def run_deck(name, body):
+            decks.append((name, body))
+            if name == "sampling":
+                return SAMPLING_LOG
+            if sum(deck == "ramp" for deck, _ in decks) <= stops:
+                (tmp_path / "ramp.log").write_text(line + "\n")
+                raise RuntimeError("ngspice failed on ramp.sp; see ramp.log")
+            write_codes(tmp_path / ramp.FILE, front_end_codes())
+            write_nodes(tmp_path / ramp.NODES_FILE, ramp_inputs())
+            return ""
+        monkeypatch.setattr(chain, "run_deck", run_deck)
+        return decks
+
+    return simulate
+
+
+STOP_LINE = "doAnalyses: TRAN:  Timestep too small; time = 7.20585e-07"
+
+
+def test_numerical_stop_is_run_once_more(stopping_bench, capsys):
+    decks = stopping_bench(STOP_LINE)
+    status, out, err = run(capsys)
+    assert status == 0, err
+    ramps = [body for name, body in decks if name == "ramp"]
+    assert len(ramps) == 2
+    assert ramp.RETRY not in ramps[0] and ramp.RETRY in ramps[1]
+    assert all(ramp.SHUNT in body for body in ramps)
+    assert "run again" in out and figure(out, "agreement_lsb") == 0.0
+
+
+def test_second_numerical_stop_fails(stopping_bench, capsys):
+    decks = stopping_bench(STOP_LINE, stops=2)
+    status, out, err = run(capsys)
+    assert status != 0 and "sndr_db" not in out
+    assert sum(name == "ramp" for name, _ in decks) == 2
+
+
+def test_other_failure_is_not_run_again(stopping_bench, capsys):
+    decks = stopping_bench("Error: unknown subckt: meadow_adc")
+    status, out, err = run(capsys)
+    assert status != 0 and "ngspice failed" in err
+    assert sum(name == "ramp" for name, _ in decks) == 1
