@@ -163,13 +163,24 @@ def decisions(record_path, nodes_path, samples):
 
 
 def bracket(nominal, values, fired):
-    """A threshold moved from its nominal value just far enough to agree
-    with every decision, or the middle of the gap when they disagree."""
+    """A threshold from its nominal value and the decisions it made.
+
+    A nominal value that some decision contradicts is mirrored about the
+    reading that contradicts it, because the threshold lies at least that
+    far off and a threshold placed on the reading itself would leave the
+    model no margin at all. It stays inside the gap between the readings
+    that fired and those that did not, and takes the middle of the gap
+    when the decisions cross.
+    """
     low = np.max(values[~fired]) if np.any(~fired) else -np.inf
     high = np.min(values[fired]) if np.any(fired) else np.inf
-    if low < high:
-        return float(np.clip(nominal, low, high)), True
-    return float(0.5 * (low + high)), False
+    if low >= high:
+        return float(0.5 * (low + high)), False
+    if nominal > high:
+        return float(max(2 * high - nominal, 0.5 * (low + high))), True
+    if nominal < low:
+        return float(min(2 * low - nominal, 0.5 * (low + high))), True
+    return float(nominal), True
 
 
 def ramp_figures(readings, inputs, corner):

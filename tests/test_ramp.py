@@ -309,12 +309,15 @@ def test_one_transistor_code_off_shows_in_agreement(bench, capsys):
 
 
 def test_fine_threshold_moved_to_fit_the_decisions():
-    # nominal 10 mV; decisions say above 12 mV and below 20 mV
+    # decisions say above 12 mV and below 20 mV
     values = np.array([0.0, 12e-3, 20e-3, 30e-3])
     fired = np.array([False, False, True, True])
-    assert ramp.bracket(10e-3, values, fired) == (pytest.approx(12e-3), True)
-    assert ramp.bracket(25e-3, values, fired) == (pytest.approx(20e-3), True)
+    assert ramp.bracket(10e-3, values, fired) == (pytest.approx(14e-3), True)
+    assert ramp.bracket(23e-3, values, fired) == (pytest.approx(17e-3), True)
     assert ramp.bracket(15e-3, values, fired) == (pytest.approx(15e-3), True)
+    # mirrored past the middle of the gap, it stops there
+    assert ramp.bracket(2e-3, values, fired) == (pytest.approx(16e-3), True)
+    assert ramp.bracket(29e-3, values, fired) == (pytest.approx(16e-3), True)
     # a decision against the order takes the middle of the crossed pair
     assert ramp.bracket(15e-3, values, np.array([False, True, False, True])) == (pytest.approx(16e-3), False)
 
