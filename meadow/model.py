@@ -22,6 +22,7 @@ FINE        = 31
 FINE_WEIGHT = 16
 RATE        = 20e6
 RECORD      = 4096
+NOMINAL_LSB = 1.0 / 256
 
 # seeds of the random terms
 SAMPLING_SEED  = 11
@@ -206,9 +207,13 @@ def lsb(figures):
 # ------------------------------------------------------------------------------
 
 def ramp_levels(figures, points=64):
-    """Code centres 4 codes apart, as on the transistor ramp."""
+    """Code centres 4 codes apart, as on the transistor ramp.
+
+    The bench's references are nominal, so the levels take 1 V of full
+    scale, not the reference measured at the ladder.
+    """
     centres = 2 + 4 * np.arange(points)
-    return (centres + 0.5 - 2 ** (BITS - 1)) * lsb(figures)
+    return (centres + 0.5 - 2 ** (BITS - 1)) * NOMINAL_LSB
 
 
 def ramp_error_lsb(figures, levels=None):
