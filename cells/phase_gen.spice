@@ -1,9 +1,10 @@
 * ============================================================================
 * phase_gen.spice      non-overlapping phases from CLK
 * ============================================================================
-* Gates are the kit's sg13g2 standard cells on VDDA. The delay stages are
-* long-channel inverters, so their delays track the slow and fast corners
-* together with the comparators they time.
+* Gates are the kit's sg13g2 standard cells on VDDA, and the delay stages
+* long-channel inverters. The stages slow 1.27 times from tt_1v20_27 to
+* ss_1v08_0 and the fine flash four times, so PH2 falls before the latest
+* fine decision at the slow corners (fine_timing).
 
 .subckt phase_gen CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B CLKC CLKF VDDA VSS
 
