@@ -59,24 +59,26 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of adc6951 (35.5 min on eight cores, 210
-tests passed, SIGNOFF OPEN with 17 of 23 items passed, every miss on the
-pending list; the figures equal those of the runs before it on afed018,
-b4e441a and 7d3622a). Its circuits are those of
-c60017f, apart from the logic's wake count of 15 and its two lock controls.
-No block is drawn yet, and the error-and-noise model is not built yet.
+of one `.ci/run` on a clean clone of 04f4c71 (46.1 min on eight cores, 293
+tests passed, SIGNOFF OPEN with 18 of 25 items passed, every miss on the
+pending list). The sine and the ramp start in power-down and record from
+the 21st conversion, after DV. The converter's circuits are those of
+c60017f, apart from the logic's wake count of 15 and its two lock
+controls. No block is drawn yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
 | convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.88 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 45.07 ss_1v08_85, 45.88 ff_1v32_0 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.182 LSB | ss_1v08_0 | 0 tt, 1.132 ff_1v32_0; ss_1v08_85 stopped with 'timestep too small' at 2.96 us | no |
+| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 44.93 ss_1v08_85, 44.70 ff_1v32_0 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.143 LSB | ff_1v32_0 | 0 tt, 0.948 ss_1v08_85, 1.104 ss_1v08_0 | no |
 | wake_up, release to DV and codes within 1 LSB of the input's code | at most 1000 ns | 868 ns | every corner | | yes |
 | wake_flagged, codes flagged valid but more than 1 LSB from the input's code (project row) | 0 | 0 | every corner | | yes |
 | active_power | at most 1.6 mW | 0.748 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
 | ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.37 dBc | ss_1v08_85 | -56.03 tt, -51.69 ss_1v08_0, -57.51 ff_1v32_0 | yes |
-| fine_offset, sigma of 40 samples | at most 6 mV | no value | tt_1v20_27, sample 14 stops in the clock buffer | | no |
+| fine_offset, sigma of 40 samples at comparator 1 | at most 6 mV | 10.26 mV | tt_1v20_27 | | no |
+| fine_ph2_margin, latest fine decision to PH2 falling (project row) | at least 0 | -2.913 ns | ss_1v08_0 | 0.008 tt, -1.089 ss_1v08_85, 0.212 ff_1v32_0 | no |
+| fine_ph1e_margin, latest fine decision to PH1E rising (project row) | at least 0 | -2.511 ns | ss_1v08_0 | 0.306 tt, -0.629 ss_1v08_85, 0.430 ff_1v32_0 | no |
 | bias_start | at most 1000 ns | 979.5 ns | ss_1v08_85 | 551.5 tt, 628.5 ss_1v08_0, 436.5 ff_1v32_0 | yes |
 | cm_loop_margin, output common-mode loop | at least 60 deg | 64.34 deg | ss_1v08_0 | 65.1 tt, 67.9 ss_1v08_85, 69.2 ff_1v32_0 | yes |
 | lock_margin, gain lock (project row) | at least 60 deg | 65.55 deg | ss_1v08_0 | 67.4 tt, 94.4 ss_1v08_85, 71.1 ff_1v32_0 | yes |
@@ -84,8 +86,8 @@ No block is drawn yet, and the error-and-noise model is not built yet.
 | stage_gain, alpha A (project row) | 7.76 to 8.24 | 8.177 | ss_1v08_0 | 8.024 tt, 8.032 ss_1v08_85, 7.885 ff_1v32_0 | yes |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
 | ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.797 % | ss_1v08_85 | -1.177 tt, -1.767 ss_1v08_0, -0.980 ff_1v32_0 | yes |
-| sndr_model | at least 46 dB | not built | | | no |
-| model_agreement | at most 0.3 LSB | not built | | | no |
+| sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.08 dB | ss_1v08_0 | 46.10 tt, 39.49 ss_1v08_85, 41.04 ff_1v32_0 | no |
+| model_agreement, model's ramp error against the transistors' | at most 0.3 LSB | 0.077 LSB | ss_1v08_85 | 0 tt, 0.043 ss_1v08_0, 0.021 ff_1v32_0 | yes |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.085 ns, 0.161 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
