@@ -206,7 +206,7 @@ def lsb(figures):
 # Ramp
 # ------------------------------------------------------------------------------
 
-def ramp_levels(figures, points=64):
+def ramp_levels(points=64):
     """Code centres 4 codes apart, as on the transistor ramp.
 
     The bench's references are nominal, so the levels take 1 V of full
@@ -223,7 +223,7 @@ def ramp_error_lsb(figures, levels=None):
     takes neither noise nor tracking lag.
     """
     if levels is None:
-        levels = ramp_levels(figures)
+        levels = ramp_levels()
     codes = convert(figures, levels)
     return codes, measure.transfer_error_lsb(levels, codes, lsb=lsb(figures))
 

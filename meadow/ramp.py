@@ -31,8 +31,7 @@ FIRST_RISE = 10e-9
 
 
 def levels():
-    centres = 2 + 4 * np.arange(POINTS)
-    return (centres + 0.5 - 128) * LSB
+    return model.ramp_levels(POINTS)
 
 
 def staircase(values):
@@ -305,7 +304,7 @@ def sampling_body(vlk):
     # through 1 GH and 1 kOhm without noise, a short at DC and open above
     # 20 Hz.
     for node in ("TOPP", "TOPN"):
-        name = node.replace("xamp.", "").lower()
+        name = node.lower()
         lines += [f"lhold{name} VCMIT HOLD{name.upper()} 1e9",
                   f"rhold{name} HOLD{name.upper()} {node} 1k noisy=0"]
 

@@ -68,7 +68,7 @@ def test_ideal_ramp_sits_on_code_centres():
 ])
 def test_ramp_codes_by_hand(name, gain, a3, offset):
     figures = case(name)
-    levels = model.ramp_levels(figures)
+    levels = model.ramp_levels()
     codes, _ = model.ramp_error_lsb(figures)
     assert list(codes) == list(expected_codes(levels, gain, a3, offset))
 
@@ -78,7 +78,7 @@ def test_gain_error_moves_the_outer_residues_only():
     ideal, _ = model.ramp_error_lsb(case("ideal"))
     codes, error = model.ramp_error_lsb(case("gain_error"))
     moved = codes - ideal
-    residue = residues(model.ramp_levels(case("ideal")))
+    residue = residues(model.ramp_levels())
     assert set(moved[np.isclose(residue, 6.5)]) == {1}
     assert set(moved[np.isclose(residue, -5.5)]) == {0}
     assert set(moved[np.isclose(residue, -13.5)]) == {-1}
@@ -102,7 +102,7 @@ def test_output_offset_shifts_every_code_and_leaves_no_error():
 def test_compression_lowers_the_top_residue():
     codes, _ = model.ramp_error_lsb(case("a3"))
     ideal, _ = model.ramp_error_lsb(case("ideal"))
-    residue = residues(model.ramp_levels(case("ideal")))
+    residue = residues(model.ramp_levels())
     assert set((codes - ideal)[np.isclose(residue, 6.5)]) == {-1}
     assert set((codes - ideal)[np.isclose(residue, 2.5)]) == {0}
 
@@ -131,7 +131,7 @@ def test_fine_threshold_offset_moves_its_own_codes():
     codes, _ = model.ramp_error_lsb(figures)
     ideal, _ = model.ramp_error_lsb(case("ideal"))
     changed = codes != ideal
-    assert np.all(changed == np.isclose(residues(model.ramp_levels(case("ideal"))), 6.5))
+    assert np.all(changed == np.isclose(residues(model.ramp_levels()), 6.5))
     assert set((codes - ideal)[changed]) == {-1}
 
 
