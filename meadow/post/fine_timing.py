@@ -37,10 +37,9 @@ def first_after(crossings, start, stop):
     return float(inside[0]) if inside.size else None
 
 
-def phase_edge(times, phase, rise, rising, level):
-    """First rising or falling crossing of a phase after a CLK rise."""
-    rises, falls = measure.edges(times, phase, level)
-    edge = first_after(rises if rising else falls, rise, rise + WINDOW)
+def phase_edge(crossings, rise, rising):
+    """First of a phase's rising or falling crossings after a CLK rise."""
+    edge = first_after(crossings, rise, rise + WINDOW)
     if edge is None:
         raise ValueError(f"CLK rise at {1e9 * rise:.1f} ns: no "
                          f"{'rise' if rising else 'fall'} of the phase within "
@@ -48,17 +47,17 @@ def phase_edge(times, phase, rise, rising, level):
     return edge
 
 
-def decision(times, split, rise, level):
+def decision(times, split, parted, rise, level):
     """Direction (True for high) and time of one latch decision.
 
-    split is XH - XL. The decision time is when |split| first exceeds level.
+    split is XH - XL, and parted holds the times at which |split| rises
+    through level, which are the decision times.
     """
     late = np.interp(rise + WINDOW, times, split)
     if abs(late) <= level:
         raise ValueError(f"CLK rise at {1e9 * rise:.1f} ns: latch unresolved "
                          f"({1e3 * late:.0f} mV apart after {1e9 * WINDOW:.0f} ns)")
-    rises, _ = measure.edges(times, np.abs(split), level)
-    time = first_after(rises, rise, rise + WINDOW)
+    time = first_after(parted, rise, rise + WINDOW)
     if time is None:
         raise ValueError(f"CLK rise at {1e9 * rise:.1f} ns: latch resolved before the rise")
     return late > 0, time
@@ -99,16 +98,18 @@ def margins(trace, vdd):
         raise ValueError(f"{clock.size} CLK rises, {RISES} expected")
     rises = clock[list(RAMP)]
 
-    ph2, ph1e = trace("v(ph2)"), trace("v(ph1e)")
-    falls = np.array([phase_edge(times, ph2, rise, False, level) for rise in rises])
-    opens = np.array([phase_edge(times, ph1e, rise, True, level) for rise in rises])
+    _, ph2_falls = measure.edges(times, trace("v(ph2)"), level)
+    ph1e_rises, _ = measure.edges(times, trace("v(ph1e)"), level)
+    falls = np.array([phase_edge(ph2_falls, rise, False) for rise in rises])
+    opens = np.array([phase_edge(ph1e_rises, rise, True) for rise in rises])
 
     results, to_ph2, to_ph1e = {}, [], []
     for comparator, instance in PROBES:
         vd = trace(f"v(outp{comparator})") - trace(f"v(outn{comparator})")
         split = trace(f"v({instance}.xh)") - trace(f"v({instance}.xl)")
         residue = np.interp(rises - READ, times, vd)
-        found = [decision(times, split, rise, level) for rise in rises]
+        parted, _ = measure.edges(times, np.abs(split), level)
+        found = [decision(times, split, parted, rise, level) for rise in rises]
         high = np.array([direction for direction, _ in found])
         when = np.array([time for _, time in found])
         try:
