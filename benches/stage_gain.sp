@@ -4,10 +4,13 @@ stage_gain: clocked gain of sampler, residue amplifier and fine flash
 * ============================================================================
 * C is held at 7, so the DAC level is zero and the residue equals the
 * input. The input steps through nine levels over +/-60 mV, one each
-* conversion, and the amplifier output is read just before the CLK rise
-* that fires the fine flash, so incomplete settling counts as gain. The
-* fine flash's count is compared with the count that the output called for
-* before it fired, which shows its kickback on the amplifier.
+* conversion, and the staircase repeats five times. The amplifier output is
+* read just before the CLK rise that fires the fine flash, so incomplete
+* settling counts as gain. The row takes the fifth staircase, after 1.8 us
+* of conversions, because the gain lock is still moving for the first
+* microsecond at ss_1v08_85. The fine flash's count is compared with the
+* count that the output called for before it fired, which shows its
+* kickback on the amplifier.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -35,15 +38,18 @@ rclk     CLKS    CLKR    50
 cclk     CLKR    0       20f
 xclkbuf  CLK     CLKR    VBENCH 0 sg13g2_buf_4
 
-* input staircase, one level a conversion from -4 to +4 steps
-vinp INPS 0 pwl(0 {vcm - 2*step} 60n {vcm - 2*step} 60.2n {vcm - 1.5*step} 110n {vcm - 1.5*step}
-+ 110.2n {vcm - step} 160n {vcm - step} 160.2n {vcm - 0.5*step} 210n {vcm - 0.5*step} 210.2n {vcm}
-+ 260n {vcm} 260.2n {vcm + 0.5*step} 310n {vcm + 0.5*step} 310.2n {vcm + step} 360n {vcm + step}
-+ 360.2n {vcm + 1.5*step} 410n {vcm + 1.5*step} 410.2n {vcm + 2*step})
-vinn INNS 0 pwl(0 {vcm + 2*step} 60n {vcm + 2*step} 60.2n {vcm + 1.5*step} 110n {vcm + 1.5*step}
-+ 110.2n {vcm + step} 160n {vcm + step} 160.2n {vcm + 0.5*step} 210n {vcm + 0.5*step} 210.2n {vcm}
-+ 260n {vcm} 260.2n {vcm - 0.5*step} 310n {vcm - 0.5*step} 310.2n {vcm - step} 360n {vcm - step}
-+ 360.2n {vcm - 1.5*step} 410n {vcm - 1.5*step} 410.2n {vcm - 2*step})
+* input staircase, one level a conversion from -4 to +4 steps, repeated
+* every 450 ns from 10.2 ns on
+vinp INPS 0 pwl(0 {vcm - 2*step} 10.2n {vcm - 2*step} 60n {vcm - 2*step} 60.2n {vcm - 1.5*step}
++ 110n {vcm - 1.5*step} 110.2n {vcm - step} 160n {vcm - step} 160.2n {vcm - 0.5*step}
++ 210n {vcm - 0.5*step} 210.2n {vcm} 260n {vcm} 260.2n {vcm + 0.5*step} 310n {vcm + 0.5*step}
++ 310.2n {vcm + step} 360n {vcm + step} 360.2n {vcm + 1.5*step} 410n {vcm + 1.5*step}
++ 410.2n {vcm + 2*step} 460n {vcm + 2*step} 460.2n {vcm - 2*step}) r=10.2n
+vinn INNS 0 pwl(0 {vcm + 2*step} 10.2n {vcm + 2*step} 60n {vcm + 2*step} 60.2n {vcm + 1.5*step}
++ 110n {vcm + 1.5*step} 110.2n {vcm + step} 160n {vcm + step} 160.2n {vcm + 0.5*step}
++ 210n {vcm + 0.5*step} 210.2n {vcm} 260n {vcm} 260.2n {vcm - 0.5*step} 310n {vcm - 0.5*step}
++ 310.2n {vcm - step} 360n {vcm - step} 360.2n {vcm - 1.5*step} 410n {vcm - 1.5*step}
++ 410.2n {vcm - 2*step} 460n {vcm - 2*step} 460.2n {vcm + 2*step}) r=10.2n
 rinp INPS INP 100
 rinn INNS INN 100
 
@@ -67,8 +73,8 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
-tran 250p 510n
-wrdata stage_gain.dat v(clk) v(topp) v(topn) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+save v(clk) v(topp) v(topn) v(xamp.mip) v(xamp.min) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
+tran 250p 2280n
+wrdata stage_gain.dat v(clk) v(topp) v(topn) v(xamp.mip) v(xamp.min) v(outp) v(outn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 .endc
 .end

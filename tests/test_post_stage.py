@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import post_runs
+from meadow import measure
 from meadow.post import stage_gain
 from post_runs import figure
 
@@ -17,7 +18,7 @@ GAIN     = 8.8       # amplifier gain, so the settled stage gain is 7.92
 TAU      = 5e-9
 RESIDUE  = 21e-9     # residue phase before each read
 STEP     = 2 * (0.85 - 0.35) / 32
-READS    = stage_gain.FIRST_READ + stage_gain.PERIOD * np.arange(stage_gain.LEVELS.size)
+READS    = stage_gain.read_times()[-1]
 
 
 def run_post(directory, argv=(), **overrides):
@@ -29,51 +30,57 @@ def run_post(directory, argv=(), **overrides):
 # Synthetic record
 # ------------------------------------------------------------------------------
 
-def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None):
+def write_record(path, gain=GAIN, tau=TAU, start=None, linear=(), common=None,
+                 passes=None, cubic=0.0, top_shift=0.0):
     """Residue phases that settle as exponentials from start toward the
     final value, or rise in a straight line on the levels in linear.
 
     start holds the output at the beginning of each phase, zero if None.
     common holds the output common mode of each conversion, 0.65 V if None.
+    passes holds the amplifier gain of each staircase, gain on all if None.
+    The settled output is alpha A (x + cubic x^3) for an input x, and the
+    top plates sit top_shift above the master's input common mode.
     """
+    gains = [gain] * stage_gain.PASSES if passes is None else passes
     rng = np.random.default_rng(11)
-    steps = rng.uniform(0.05e-9, 0.25e-9, 4000)
+    steps = rng.uniform(0.05e-9, 0.25e-9, 16000)
     times = np.concatenate(([0.0], np.cumsum(steps)))
-    times = times[times < 510e-9]
+    times = times[times < 2280e-9]
 
-    finals = gain * ALPHA * stage_gain.LEVELS
-    starts = np.zeros(finals.size) if start is None else np.asarray(start, dtype=float)
+    levels = stage_gain.LEVELS
+    starts = np.zeros(levels.size) if start is None else np.asarray(start, dtype=float)
     vod = np.zeros(times.size)
     top = np.zeros(times.size)
     level = np.full(times.size, 0.65)
     bits = np.zeros((stage_gain.FINE, times.size))
-    for k, read in enumerate(READS):
-        phase = (times >= read - RESIDUE) & (times < read + 15e-9)
-        elapsed = times[phase] - (read - RESIDUE)
-        if k in linear:
-            vod[phase] = starts[k] + (finals[k] - starts[k]) * elapsed / RESIDUE
-        else:
-            vod[phase] = finals[k] + (starts[k] - finals[k]) * np.exp(-elapsed / tau)
-        top[(times >= read - 45e-9) & (times < read + 5e-9)] = -ALPHA * stage_gain.LEVELS[k]
-        if common is not None:
-            level[(times >= read - 45e-9) & (times < read + 5e-9)] = common[k]
+    for reads, amplifier in zip(stage_gain.read_times(), gains):
+        finals = amplifier * ALPHA * (levels + cubic * levels**3)
+        for k, read in enumerate(reads):
+            phase = (times >= read - RESIDUE) & (times < read + 15e-9)
+            elapsed = times[phase] - (read - RESIDUE)
+            if k in linear:
+                vod[phase] = starts[k] + (finals[k] - starts[k]) * elapsed / RESIDUE
+            else:
+                vod[phase] = finals[k] + (starts[k] - finals[k]) * np.exp(-elapsed / tau)
+            held = (times >= read - 45e-9) & (times < read + 5e-9)
+            top[held] = -ALPHA * levels[k]
+            if common is not None:
+                level[held] = common[k]
 
-        # the flash fires 2 ns after the read on the output it saw
-        seen = np.interp(read, times, vod)
-        due = int(stage_gain.ideal_count(np.array([seen]), STEP)[0])
-        fired = (times > read + 2e-9) & (times < read + 20e-9)
-        bits[:due, fired] = 1.2
+            # the flash fires 2 ns after the read on the output it saw
+            seen = np.interp(read, times, vod)
+            due = int(stage_gain.ideal_count(np.array([seen]), STEP)[0])
+            fired = (times > read + 2e-9) & (times < read + 20e-9)
+            bits[:due, fired] = 1.2
 
     table = {"time": times, "v(clk)": np.zeros(times.size),
-             "v(topp)": 0.6 + top / 2, "v(topn)": 0.6 - top / 2,
+             "v(topp)": 0.6 + top_shift + top / 2, "v(topn)": 0.6 + top_shift - top / 2,
+             "v(xamp.mip)": np.full(times.size, 0.612), "v(xamp.min)": np.full(times.size, 0.588),
              "v(outp)": level + vod / 2, "v(outn)": level - vod / 2}
     for m in range(stage_gain.FINE):
         table[f"v(f{m})"] = bits[m]
-
-    with open(path, "w") as handle:
-        handle.write(" ".join(table) + "\n")
-        for row in zip(*table.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    np.savetxt(path, np.column_stack(list(table.values())), fmt="%.12e",
+               header=" ".join(table), comments="")
 
 
 def expected_loss(gain=GAIN, tau=TAU, start=None):
@@ -163,6 +170,85 @@ def test_too_few_levels_fail(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "settling_loss_pct" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Gain over the normal range, after the loops settle
+# ------------------------------------------------------------------------------
+
+SETTLED = 1 - math.exp(-RESIDUE / TAU)
+
+
+def test_row_takes_the_last_staircase(tmp_path):
+    for passes in ([9.4, 9.1, 8.95, 8.85, 8.8], [8.2, 8.5, 8.65, 8.75, 8.8]):
+        write_record(tmp_path / "stage_gain.dat", passes=passes)
+        result = run_post(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "stage_gain") == pytest.approx(8.8 * ALPHA * SETTLED,
+                                                                    rel=2e-4)
+        assert figure(result.stdout, "gain_drift_pct") == pytest.approx(
+            100 * (8.8 / passes[-2] - 1), abs=0.005)
+
+
+def test_passes_printed_in_order(tmp_path):
+    passes = [9.4, 9.1, 8.95, 8.85, 8.8]
+    write_record(tmp_path / "stage_gain.dat", passes=passes)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    line = next(line for line in result.stdout.splitlines()
+                if line.startswith("stage_gain_passes:"))
+    printed = [float(value) for value in line.partition(":")[2].split()]
+    assert printed == pytest.approx([g * ALPHA * SETTLED for g in passes], rel=2e-4)
+
+
+def test_compression_outside_the_normal_range(tmp_path):
+    # out = alpha A (x + c x^3): the least-squares slope over symmetric
+    # levels is 1 + c sum(x^4) / sum(x^2)
+    cubic = -20.0
+    write_record(tmp_path / "stage_gain.dat", cubic=cubic)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    def slope(levels):
+        return 1 + cubic * np.sum(levels**4) / np.sum(levels**2)
+
+    normal = stage_gain.LEVELS[2:7]
+    assert slope(normal) - slope(stage_gain.LEVELS) > 0.03
+    assert figure(result.stdout, "stage_gain") == pytest.approx(
+        GAIN * ALPHA * SETTLED * slope(normal), rel=2e-4)
+    assert figure(result.stdout, "stage_gain_wide") == pytest.approx(
+        GAIN * ALPHA * SETTLED * slope(stage_gain.LEVELS), rel=2e-4)
+
+
+def test_normal_range_levels():
+    levels = stage_gain.LEVELS
+    out = 3 * levels + 50 * levels**3
+    assert stage_gain.normal_slope(levels, out, 0.061) == pytest.approx(
+        measure.poly_fit(levels, out, 1)[1])
+    assert stage_gain.normal_slope(levels, out, 0.02) == pytest.approx(3 + 50 * 15e-3**2)
+    with pytest.raises(ValueError):
+        stage_gain.normal_slope(levels, out, 0.01)
+
+
+def test_top_plates_against_the_master(tmp_path):
+    for shift in (9e-3, -4e-3):
+        write_record(tmp_path / "stage_gain.dat", top_shift=shift)
+        result = run_post(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "top_cm_mv") == pytest.approx(1e3 * shift, abs=0.01)
+
+
+def test_record_short_of_the_last_staircase_fails(tmp_path):
+    path = tmp_path / "stage_gain.dat"
+    write_record(path)
+    lines = path.read_text().splitlines()
+    ends = [float(line.split()[0]) for line in lines[1:]]
+    kept = sum(1 for t in ends if t < 2200e-9)
+    path.write_text("\n".join(lines[:kept + 1]) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "record ends" in result.stderr
+    assert "stage_gain" not in result.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ FILE          = "stage_gain.dat"
 LEVELS        = np.arange(-4, 5) * 15e-3
 FIRST_READ    = 59.8e-9
 PERIOD        = 50e-9
+PASSES        = 5       # staircases in the record; the row takes the last
 COUNT_DELAY   = 10e-9
 FINE          = 31
 
@@ -39,6 +40,22 @@ def ideal_count(out, step):
 def flash_count(times, bits, read, threshold):
     """Fine comparators high COUNT_DELAY after each read."""
     return np.sum([np.interp(read + COUNT_DELAY, times, bit) > threshold for bit in bits], axis=0)
+
+
+def read_times(passes=PASSES):
+    """Read instants, one row a staircase."""
+    staircase = PERIOD * LEVELS.size
+    return (FIRST_READ + staircase * np.arange(passes)[:, None]
+            + PERIOD * np.arange(LEVELS.size)[None, :])
+
+
+def normal_slope(levels, out, normal):
+    """Slope of a straight line through the levels within +/-normal."""
+    inside = np.abs(levels) <= normal * (1 + 1e-9)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"{np.count_nonzero(inside)} levels within +/-{1e3 * normal:.2f} mV, "
+                         f"3 needed for the slope")
+    return measure.poly_fit(levels[inside], out[inside], 1)[1]
 
 
 def output_common_mode(outp, outn, vrefp, vrefn):
@@ -92,9 +109,10 @@ def main(argv):
         trace = measure.traces(path)
 
         times = trace("time")
-        read = FIRST_READ + PERIOD * np.arange(LEVELS.size)
-        if read[-1] + COUNT_DELAY > times[-1]:
+        reads = read_times()
+        if reads[-1, -1] + COUNT_DELAY > times[-1]:
             raise ValueError(f"{path}: record ends at {times[-1]:.3e} s")
+        read = reads[-1]
 
         def at(name):
             return np.interp(read, times, trace(name))
@@ -103,17 +121,25 @@ def main(argv):
         vrefp = measure.environment("SIGNOFF_VREFP")
         vrefn = measure.environment("SIGNOFF_VREFN")
         step = 2 * (vrefp - vrefn) / 32
+        normal = (vrefp - vrefn) / 16
         bits = [trace(f"v(f{m})") for m in range(FINE)]
 
-        # gain and linearity at the reads
+        # gain over the residue's normal range, on every staircase
+        vod = trace("v(outp)") - trace("v(outn)")
+        passes = [normal_slope(LEVELS, np.interp(instants, times, vod), normal)
+                  for instants in reads]
+
+        # the last staircase, after the loops have settled
         top = at("v(topp)") - at("v(topn)")
         out = at("v(outp)") - at("v(outn)")
         common = output_common_mode(at("v(outp)"), at("v(outn)"), vrefp, vrefn)
-        stage = measure.poly_fit(LEVELS, out, 1)
-        alpha = -measure.poly_fit(LEVELS, top, 1)[1]
-        residual = out - (stage[0] + stage[1] * LEVELS)
+        gain = passes[-1]
+        top_common = (at("v(topp)") + at("v(topn)")) / 2 - (at("v(xamp.mip)") + at("v(xamp.min)")) / 2
+        alpha = -normal_slope(LEVELS, top, normal)
+        wide = measure.poly_fit(LEVELS, out, 1)
+        residual = out - (wide[0] + wide[1] * LEVELS)
 
-        loss, tau = settling(times, trace("v(outp)") - trace("v(outn)"), read)
+        loss, tau = settling(times, vod, read)
 
         counts = flash_count(times, bits, read, vdd / 2)
         due = ideal_count(out, step)
@@ -122,11 +148,15 @@ def main(argv):
         return 1
 
     print("stage_out_mv: " + " ".join(f"{1e3 * v:.1f}" for v in out))
+    print("stage_gain_passes: " + " ".join(f"{g:.4f}" for g in passes))
+    print(f"gain_drift_pct = {100 * (passes[-1] / passes[-2] - 1):.3f}")
     print(f"alpha = {alpha:.4f}")
-    print(f"stage_gain = {stage[1]:.4f}")
-    print(f"amp_gain = {stage[1] / alpha:.4f}")
-    print(f"stage_offset_mv = {1e3 * stage[0]:.2f}")
+    print(f"stage_gain = {gain:.4f}")
+    print(f"stage_gain_wide = {wide[1]:.4f}")
+    print(f"amp_gain = {gain / alpha:.4f}")
+    print(f"stage_offset_mv = {1e3 * wide[0]:.2f}")
     print(f"stage_nonlinearity_mv = {1e3 * np.max(np.abs(residual)):.2f}")
+    print(f"top_cm_mv = {1e3 * np.mean(top_common):.2f}")
     print(f"settling_loss_pct = {loss:.3f}")
     print(f"tau_ns = {tau:.3f}")
     print("flash_counts: " + " ".join(f"{c}/{d}" for c, d in zip(counts, due)))
