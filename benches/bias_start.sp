@@ -19,8 +19,10 @@ rpd1   pdx1 pd1 100
 xbias1 pd1 VCM vlk1 vbn1 vbp1 vcmi1 vcmit1 vcas1 vdda1 0 ra_bias
 xlad1  VREFP VREFN pd1 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a17
 + a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 vdda1 0 fine_ladder
-rp1    vcmit1 inp1 100
-rn1    vcmit1 inn1 100
+* inputs at the master's input common mode, where the top plates amplify
+ecm1   cma1 0 vol='(v(xamp1.mip) + v(xamp1.min)) / 2'
+rp1    cma1 inp1 100
+rn1    cma1 inn1 100
 xamp1  inp1 inn1 outp1 outn1 VREFP VREFN vcmi1 a16 a24 a8 vbn1 vbp1 vcas1 vlk1 pd1 vdda1 0 residue_amp
 
 * --------------------------------------------------------------------------
@@ -33,8 +35,9 @@ rpd2   pdx2 pd2 100
 xbias2 pd2 VCM vlk2 vbn2 vbp2 vcmi2 vcmit2 vcas2 vdda2 0 ra_bias
 xlad2  VREFP VREFN pd2 b31 b30 b29 b28 b27 b26 b25 b24 b23 b22 b21 b20 b19 b18 b17
 + b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 vdda2 0 fine_ladder
-rp2    vcmit2 inp2 100
-rn2    vcmit2 inn2 100
+ecm2   cma2 0 vol='(v(xamp2.mip) + v(xamp2.min)) / 2'
+rp2    cma2 inp2 100
+rn2    cma2 inn2 100
 xamp2  inp2 inn2 outp2 outn2 VREFP VREFN vcmi2 b16 b24 b8 vbn2 vbp2 vcas2 vlk2 pd2 vdda2 0 residue_amp
 
 * --------------------------------------------------------------------------

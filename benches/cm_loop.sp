@@ -15,8 +15,10 @@ cpd   PD   0  1p
 vcm   VCMS 0 {vcm}
 rcm   VCMS VCM 2
 xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
-rp    VCMIT INP 100
-rn    VCMIT INN 100
+* inputs at the master's input common mode, where the top plates amplify
+ecm   CMA 0 vol='(v(xdut.mip) + v(xdut.min)) / 2'
+rp    CMA INP 100
+rn    CMA INN 100
 xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 0 residue_amp
 .include $ROOT/benches/amp_load.inc
 
@@ -30,7 +32,7 @@ xdut  INP INN OUTP OUTN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLK PD VDDA 
 * the fine flash's 31 inputs (1.96 um2 of gate each at about 7 fF/um2),
 * because a larger load lowers the loop's second pole.
 xcore INP INN LOOPP LOOPN CMSL VCAS VBP TRIML TRIMS VDDA 0 residue_amp_core
-xmast VCMIT VCMIT MASTP MASTN VCAS VBP TRIML TRIMS VDDA 0 residue_amp_master
+xmast CMA CMA MASTP MASTN VCAS VBP TRIML TRIMS VDDA 0 residue_amp_master
 xea   SENSE FT16 TRIML VBN PD VDDA 0 residue_amp_cmea
 xtsw  TRIMS PD VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=8 ad=6.96p as=6.96p pd=59.6u ps=59.6u
 vinject SENSE CMSL dc 0 ac 1

@@ -22,8 +22,10 @@ rcm   VCMS VCM 2
 .include $ROOT/benches/amp_load.inc
 
 xbias PD VCM VLKI VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
-rp    VCMIT INP 100
-rn    VCMIT INN 100
+* inputs at the master's input common mode, where the top plates amplify
+ecm   CMA 0 vol='(v(xamp.mip) + v(xamp.min)) / 2'
+rp    CMA INP 100
+rn    CMA INN 100
 xamp  INP INN LOOPP LOOPN VREFP VREFN VCMI FT16 FT24 FT8 VBN VBP VCAS VLKO PD VDDA 0 residue_amp
 vinject VLKI VLKO dc 0 ac 1
 cloopp LOOPP 0 0.63p

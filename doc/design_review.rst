@@ -455,3 +455,10 @@ and where each stands follow.
        against 6 mV (failure note 65).
      - fine_offset
      - yes
+   * - 39
+     - Settled, the stage gain was 8.366 at ss_1v08_85; the top plates
+       amplify 6.6 to 8.3 mV above the master's input common mode.
+     - misses the stage-gain budget
+     - ra_bias resets the top plates that much lower (failure note 66).
+     - stage_gain after 1.8 us, over +/-31.25 mV
+     - yes

@@ -1185,3 +1185,57 @@ one device of each side decides and its mismatch counts twice, and the
 kick through 8.9 kOhm adds to it. About 3.4 times the input area would
 meet the limit, which changes the load on the amplifier and the kickback
 sizing, so it is not done yet.
+
+66. Stage gain above its window once the gain lock settles
+==========================================================
+
+stage_gain read its nine levels in the first 460 ns after the operating
+point, while VLK was still moving at ss_1v08_85, and fitted one straight
+line over +/-60 mV, whose compressed ends lower the slope. Read on the
+fifth staircase, after 1.8 us of conversions, and over the residue's
+normal range of +/-31.25 mV, the stage gain was 8.366 at ss_1v08_85 and
+8.270 at ss_1v08_0 against 7.76 to 8.24 (8.094 at tt_1v20_27, 7.936 at
+ff_1v32_0). The top plates tracked VCMIT within 1 mV but sat 6.6 to
+8.3 mV above it once the top-plate switches opened, from the PMOS
+devices' charge and gate overlap. The master takes its input common mode
+from VCMI through its own strings, so it ran that far below the pair it
+stands for, and at ss_1v08_85 the pair's gain rises about 0.9% per mV of
+input common mode.
+
+ra_bias now takes a core current (an NMOS of 1.2 um on VBN) from the tap
+one unit above VCMI in the VCMIT divider, which lowers the top plates'
+reset level by about 7 mV, and a PMOS on VPC returns the same current to
+VCMI, so the lock's operating point does not move. The top plates now
+amplify within 1.1 mV of the master's input common mode at the four
+corners, and the stage gain is 7.971, 8.004, 8.174 and 7.791 at
+tt_1v20_27, ss_1v08_85, ss_1v08_0 and ff_1v32_0 (stage_gain, schematic).
+The amplifier benches that hold the inputs at a DC level (ra_gain,
+ra_hd3, gain_lock, cm_loop and bias_start) now hold them at the master's
+input common mode, where the top plates amplify, instead of at VCMIT.
+
+A cut without the PMOS, which lets the lock supply the sink's current
+through VLK, moved the lock's static error and left the stage gain at
+7.759 at ff_1v32_0 (stage_gain), so the PMOS stays.
+
+With the fix the sine gave 46.03 dB at tt_1v20_27 (46.88 before), 37.39
+at ss_1v08_0 (36.76) and 43.54 at ff_1v32_0 (44.70). At tt_1v20_27 the
+64 codes lie within 0.9 LSB of a fitted sine, 0.403 LSB rms. The ramp's
+transfer error rose at tt_1v20_27 from 0 to 1.088 LSB, with the points at
+codes 54, 70 and 86 one code low, where the residue lies beyond the normal
+range and the outer fine comparators decide against their nominal
+thresholds, and at ss_1v08_0 from 1.104 to 1.235 LSB. The model's SNDR
+rose at three corners (39.31, 41.77 and 46.11 dB at ss_1v08_0,
+ss_1v08_85 and tt_1v20_27) and fell at ff_1v32_0 from 41.04 to 40.37 dB,
+and lock_start fell from 1179.5 to 1066.5 ns at ss_1v08_85 (one
+`signoff run`, schematic).
+
+At ss_1v08_85 the sine deck now stops with 'timestep too small' at
+0.32 ns, before the release, after the operating point needed source
+stepping. Nothing moves in the circuit there, and a run of the same deck
+with 1 ps steps passed that instant. Halving reltol, or setting the node
+shunts, on a rerun from the control block did not help, as the second
+run stopped at the same instant. With 1 TOhm from every node to
+ground in the deck (failure note 61) the sine ran and gave 47.49 dB at
+ss_1v08_85, but 45.85 dB at tt_1v20_27, below the 46 dB of convert_typ,
+so the deck does not carry the shunts and the row convert has no figure
+at ss_1v08_85.

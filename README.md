@@ -58,39 +58,44 @@ SystemVerilog in rtl/.
 
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
-figure comes from the schematic, in the `signoff run signoff/meadow.toml`
-of one `.ci/run` on a clean clone of 04f4c71 (46.1 min on eight cores, 293
-tests passed, SIGNOFF OPEN with 18 of 25 items passed, every miss on the
-pending list). The sine and the ramp start in power-down and record from
-the 21st conversion, after DV. The converter's circuits are those of
-c60017f, apart from the logic's wake count of 15 and its two lock
-controls. No block is drawn yet.
+figure comes from the schematic, in one `signoff run signoff/meadow.toml`
+on the circuits and benches of the commit that lowered the top plates'
+reset level (42.3 min on eight cores, SIGNOFF OPEN with 18 of 25 items
+passed, every miss on the pending list). The sine and the ramp start in
+power-down and record from the 21st conversion, after DV. No block is
+drawn yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
-| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.88 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 36.76 dB | ss_1v08_0 | 44.93 ss_1v08_85, 44.70 ff_1v32_0 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.143 LSB | ff_1v32_0 | 0 tt, 0.948 ss_1v08_85, 1.104 ss_1v08_0 | no |
+| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.03 dB | tt_1v20_27 | | yes |
+| convert, the same at every corner | at least 46 dB | 37.39 dB | ss_1v08_0 | 43.54 ff_1v32_0; the deck stops at ss_1v08_85 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.235 LSB | ss_1v08_0 | 1.088 tt, 0.909 ss_1v08_85, 1.215 ff_1v32_0 | no |
 | wake_up, release to DV and codes within 1 LSB of the input's code | at most 1000 ns | 868 ns | every corner | | yes |
 | wake_flagged, codes flagged valid but more than 1 LSB from the input's code (project row) | 0 | 0 | every corner | | yes |
-| active_power | at most 1.6 mW | 0.748 mW | tt_1v20_27 | | yes |
+| active_power | at most 1.6 mW | 0.736 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
-| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.37 dBc | ss_1v08_85 | -56.03 tt, -51.69 ss_1v08_0, -57.51 ff_1v32_0 | yes |
+| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.27 dBc | ss_1v08_85 | -56.02 tt, -51.70 ss_1v08_0, -57.54 ff_1v32_0 | yes |
 | fine_offset, sigma of 40 samples at comparator 1 | at most 6 mV | 10.26 mV | tt_1v20_27 | | no |
 | fine_ph2_margin, latest fine decision to PH2 falling (project row) | at least 0 | -2.913 ns | ss_1v08_0 | 0.008 tt, -1.089 ss_1v08_85, 0.212 ff_1v32_0 | no |
 | fine_ph1e_margin, latest fine decision to PH1E rising (project row) | at least 0 | -2.511 ns | ss_1v08_0 | 0.306 tt, -0.629 ss_1v08_85, 0.430 ff_1v32_0 | no |
-| bias_start | at most 1000 ns | 979.5 ns | ss_1v08_85 | 551.5 tt, 628.5 ss_1v08_0, 436.5 ff_1v32_0 | yes |
-| cm_loop_margin, output common-mode loop | at least 60 deg | 64.34 deg | ss_1v08_0 | 65.1 tt, 67.9 ss_1v08_85, 69.2 ff_1v32_0 | yes |
-| lock_margin, gain lock (project row) | at least 60 deg | 65.55 deg | ss_1v08_0 | 67.4 tt, 94.4 ss_1v08_85, 71.1 ff_1v32_0 | yes |
-| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1179.5 ns | ss_1v08_85 | 657.5 tt, 680.5 ss_1v08_0, 573.5 ff_1v32_0 | no |
-| stage_gain, alpha A (project row) | 7.76 to 8.24 | 8.177 | ss_1v08_0 | 8.024 tt, 8.032 ss_1v08_85, 7.885 ff_1v32_0 | yes |
+| bias_start | at most 1000 ns | 895.5 ns | ss_1v08_85 | 510.5 tt, 592.5 ss_1v08_0, 414.5 ff_1v32_0 | yes |
+| cm_loop_margin, output common-mode loop | at least 60 deg | 63.21 deg | ss_1v08_0 | 64.3 tt, 67.8 ss_1v08_85, 69.8 ff_1v32_0 | yes |
+| lock_margin, gain lock (project row) | at least 60 deg | 63.66 deg | ss_1v08_0 | 69.6 tt, 98.9 ss_1v08_85, 77.1 ff_1v32_0 | yes |
+| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1066.5 ns | ss_1v08_85 | 543.5 tt, 635.5 ss_1v08_0, 442.5 ff_1v32_0 | no |
+| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 7.791 | ff_1v32_0 | 7.971 tt, 8.004 ss_1v08_85, 8.174 ss_1v08_0 | yes |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
-| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.797 % | ss_1v08_85 | -1.177 tt, -1.767 ss_1v08_0, -0.980 ff_1v32_0 | yes |
-| sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.08 dB | ss_1v08_0 | 46.10 tt, 39.49 ss_1v08_85, 41.04 ff_1v32_0 | no |
-| model_agreement, model's ramp error against the transistors' | at most 0.3 LSB | 0.077 LSB | ss_1v08_85 | 0 tt, 0.043 ss_1v08_0, 0.021 ff_1v32_0 | yes |
+| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.883 % | ss_1v08_0 | -1.175 tt, -1.835 ss_1v08_85, -0.972 ff_1v32_0 | yes |
+| sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.31 dB | ss_1v08_0 | 46.11 tt, 41.77 ss_1v08_85, 40.37 ff_1v32_0 | no |
+| model_agreement, model's ramp error against the transistors' | at most 0.3 LSB | 0.121 LSB | ss_1v08_85 | 0.011 tt, 0.060 ss_1v08_0, 0.009 ff_1v32_0 | yes |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.085 ns, 0.161 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
+
+At ss_1v08_85 the sine deck stops with 'timestep too small' at 0.32 ns,
+before the release, where nothing in the circuit moves. The same deck with
+1 TOhm from every node to ground gave 47.49 dB there (schematic, a run
+outside CI). The deck does not carry those shunts, because at tt_1v20_27
+they move the SNDR from 46.03 to 45.85 dB.
 
 The wake bench converts the centre of code 252, whose residue of 12.5 LSB
 sits on the outermost coarse level, so a stage gain 4% off moves the code
@@ -107,24 +112,28 @@ and degeneration, rppd loads of seven units, and PMOS bleeders that feed the
 cascode sources. A quarter-size master with the same unit ratios, driven
 from the references by a 19.75 to 1 rppd string around VCMI, is held by a
 two-stage error amplifier at sixteen fine segments, and the pair current
-follows it through the VCMI replica in ra_bias. A second loop senses the
+follows it through the VCMI replica in ra_bias. The top-plate switches
+lift the top plates 6.6 to 8.3 mV when they open, so ra_bias resets them
+that much below the master's input common mode, and they amplify within
+1.1 mV of it (stage_gain top_cm_mv). A second loop senses the
 outputs through two strings of long rppd units and trims the cascode-source
 currents until the output common mode equals the fine ladder's centre tap.
 The following table gives the gain budget at each corner, from ra_gain,
-ra_hd3 and stage_gain of the same run (schematic).
+ra_hd3 and stage_gain of the same run (schematic). ra_gain, ra_hd3 and the
+loop benches hold the inputs at the master's input common mode.
 
 | Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
 |---|---|---|---|---|
-| DC gain at the centre (ra_gain) | 10.57 | 10.49 | 10.46 | 10.60 |
-| clocked gain (stage_gain amp_gain) | 10.67 | 10.53 | 10.60 | 10.76 |
-| alpha (stage_gain) | 0.752 | 0.762 | 0.771 | 0.733 |
-| settling loss, % (stage_gain) | 0.32 | 0.41 | 0.32 | 0.19 |
+| DC gain at the centre (ra_gain) | 10.57 | 10.55 | 10.54 | 10.60 |
+| clocked gain (stage_gain amp_gain) | 10.56 | 10.43 | 10.56 | 10.60 |
+| alpha (stage_gain) | 0.755 | 0.768 | 0.774 | 0.735 |
+| settling loss, % (stage_gain) | 0.23 | 0.22 | 0.27 | 0.11 |
 | tau from the AC response, ns (ra_gain) | 3.30 | 3.33 | 3.26 | 3.11 |
-| gain lock's static error, % (ra_gain lock_error_pct) | 1.23 | 0.71 | 0.78 | 1.42 |
-| output common-mode error, mV (ra_gain) | -0.08 | -3.51 | -0.29 | 2.39 |
-| output common mode against the ladder centre when the fine flash fires, mean of the nine reads, mV (stage_gain decision_cm_mv) | -44.76 | -49.63 | -43.24 | -38.70 |
-| transistor share of the output conductance, % (ra_gain) | 5.3 | 6.6 | 4.4 | 4.5 |
-| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.2 pair | 0.6 cascode | -50.0 pair | -19.3 pair |
+| gain lock's static error, % (ra_gain lock_error_pct) | 1.25 | 1.18 | 1.02 | 1.45 |
+| output common-mode error, mV (ra_gain) | -0.08 | -3.66 | -0.46 | 2.43 |
+| output common mode against the ladder centre when the fine flash fires, mean of the nine reads, mV (stage_gain decision_cm_mv) | -40.48 | -36.89 | -37.24 | -35.64 |
+| transistor share of the output conductance, % (ra_gain) | 5.3 | 6.7 | 4.5 | 4.5 |
+| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.7 pair | -2.6 cascode | -51.0 pair | -19.2 pair |
 
 The margins take each device class at the model's largest VDSAT over the
 four corners (pair 197 mV, cascode 134 mV, bleeder 285 mV), so a negative
@@ -135,7 +144,7 @@ the pair's own sources meet there.
 Over 20 fixed-seed mismatch samples (`signoff sim signoff/meadow.toml
 ra_gain --samples 20`, schematic) the output common-mode error has 3.85 mV
 sigma at tt_1v20_27 and 4.03 mV at ss_1v08_85 (both run on the cells of
-c60017f, which the converter still carries),
+c60017f, before the top plates' reset level was lowered),
 against 5.11 and 5.45 mV for the amplifier's previous cut, 17.8 mV for the
 first cut's half-scale replica and 1.5 mV in the budget. A common-mode
 amplifier with four times the input area and a zero resistor brought it to
@@ -182,8 +191,9 @@ The fine comparators' thresholds follow the amplifier's output common mode
 again at tt_1v20_27 with the 50 Ohm clock source it now has, with the
 same thresholds). Comparator 8 moves by 0.7 to 1.75 mV
 and comparator 1 by 1.5 to 2.0 mV per mV of common-mode difference, so at
-the -48 mV measured when the fine flash fires comparator 8 lies 13.5 to
-33.7% of its threshold off, and 3 sigma of the output common-mode mismatch
+-48 mV, measured when the fine flash fired before the top plates' reset
+level was lowered, comparator 8 lies 13.5 to 33.7% of its threshold off
+(the mean is now -35.6 to -40.5 mV, stage_gain decision_cm_mv), and 3 sigma of the output common-mode mismatch
 (11.55 mV) moves it by 3.9 to 9.1%, against 1% in the stage-gain budget.
 The flash still counts within one in stage_gain because the kick of the 31
 comparators on the amplifier's outputs offsets part of the shift.
