@@ -462,3 +462,11 @@ and where each stands follow.
      - ra_bias resets the top plates that much lower (failure note 66).
      - stage_gain after 1.8 us, over +/-31.25 mV
      - yes
+   * - 40
+     - The README omitted that VDDD must equal VDDA, that the schematic
+       carries no wire loads between blocks, and that the converter fails
+       SNDR on part of the mismatch population.
+     - documents incomplete
+     - All three are stated now.
+     - README, signoff/pending
+     - yes

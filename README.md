@@ -59,9 +59,9 @@ SystemVerilog in rtl/.
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in one `signoff run signoff/meadow.toml`
-on the circuits and benches of the commit that lowered the top plates'
-reset level (42.3 min on eight cores, SIGNOFF OPEN with 18 of 25 items
-passed, every miss on the pending list). The sine and the ramp start in
+on the circuits and benches of c09ab88 (42.3 min on eight cores, SIGNOFF
+OPEN with 18 of 25 items passed, every miss on the pending list). The
+schematic carries no estimated wire loads between blocks yet. The sine and the ramp start in
 power-down and record from the 21st conversion, after DV. No block is
 drawn yet.
 
@@ -230,6 +230,10 @@ OpenROAD and Yosys, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off
 command `signoff`, which judges every row of the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every miss stands in signoff/pending with its reason.
+
+VDDD must be at the same voltage as VDDA. With VDDD below VDDA the
+power-down switches, driven from VDDD, stay partly on, and the power-down
+current exceeds the specification's limit.
 
 The checkout's path must be lower case, because ngspice folds the path of
 the co-simulated logic to lower case. On a fresh machine two commands do
