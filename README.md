@@ -156,14 +156,18 @@ offset falls on its 24.1 mV input; the gain lock holds the corners but not
 the population.
 
 The amplifier's three benches also ran at the crossings of the
-specification's ranges that are not corners (`make crossings`, schematic,
-table in crossings/results.md). HD3 at 0.8 Vppd is -48.85 dBc with fast
-devices at 85 C and 1.08 V, -49.77 with slow devices and bcs passives, and
--56.34 with fast devices and wcs passives. The stage gain misses its window
-at all three: 7.52 and 7.47, because alpha drops to 0.709 and 0.717 and the
-settling loss reaches 1.1%, and 8.44 with alpha at 0.774. The gain lock
-holds the amplifier's own gain (10.43 to 10.91 clocked), so the misses are
-alpha's, which the lock cannot see.
+specification's ranges that are not corners (`make crossings` on commit
+c09ab88, schematic, table in crossings/results.md). HD3 at 0.8 Vppd is
+-48.53 dBc with fast devices at 85 C and 1.08 V, -49.44 with slow devices
+and bcs passives, and -56.47 with fast devices and wcs passives. The stage
+gain misses its window at two of them: 7.50 with alpha at 0.720 and 8.37
+with alpha at 0.776. With slow devices and bcs passives the stage_gain post
+refuses its settling estimate, because the output at the -15 mV level has
+settled and drifts 0.14 mV back over the last 6 ns, which is no single
+exponential, so that run prints no figures; the same record read over the
+five levels within +/-31.25 mV gives 7.54 with alpha at 0.725. The gain
+lock holds the amplifier's own gain (10.39 to 10.79 clocked), so the misses
+are alpha's, which the lock cannot see.
 
 A sampled gain lock, with a clocked quarter-size master behind four DAC
 units a side read at the end of tracking and when the fine flash fires,

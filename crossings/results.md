@@ -12,38 +12,41 @@ The following table gives every figure that each bench printed.
 
 | Bench | Figure | ff_1v08_85 | ss_1v08_85_bcs | ff_1v32_0_wcs |
 |---|---|---|---|---|
-| ra_gain | cm_error_mv | -4.1693 | -5.3655 | 3.2733 |
-| ra_gain | lock_error_pct | 1.408 | 0.40742 | 3.1524 |
-| ra_gain | vcmi_v | 0.4237 | 0.54452 | 0.39589 |
-| ra_gain | vcas_v | 0.63881 | 0.73679 | 0.57535 |
-| ra_gain | out_transistor_pct | 6.8099 | 7.0629 | 4.3839 |
-| ra_gain | f3db | 5.3265e+07 | 5.794e+07 | 4.2246e+07 |
-| ra_gain | tau_ns | 2.988 | 2.7469 | 3.7673 |
-| ra_gain | gain | 10.594 | 10.446 | 10.798 |
-| ra_gain | a1 | 10.655 | 10.494 | 10.801 |
-| ra_gain | a3_rel | -13.264 | -11.101 | -4.4266 |
-| ra_gain | edge_error_pct | -2.968 | -2.568 | -0.956 |
-| ra_gain | hd3_poly_dbc | -46.61 | -47.89 | -56.38 |
-| stage_gain | alpha | 0.7092 | 0.7165 | 0.7735 |
-| stage_gain | stage_gain | 7.5214 | 7.4725 | 8.4414 |
-| stage_gain | amp_gain | 10.605 | 10.429 | 10.913 |
-| stage_gain | stage_offset_mv | 1.63 | 2.29 | -0.2 |
-| stage_gain | stage_nonlinearity_mv | 12.38 | 14.8 | 3.46 |
-| stage_gain | settling_loss_pct | 1.129 | 1.111 | 0.293 |
-| stage_gain | tau_ns | 8.955 | 9.558 | 4.063 |
-| stage_gain | flash_count_error | 1 | 1 | 1 |
-| stage_gain | decision_cm_mv | -47.84 | -63.2 | -38.42 |
-| stage_gain | decision_cm_low_mv | -51.25 | -73.06 | -56.09 |
-| ra_hd3 | vcmi_v | 0.4237 | 0.54452 | 0.39589 |
-| ra_hd3 | ac_gain | 10.595 | 10.447 | 10.799 |
-| ra_hd3 | hd3_dbc | -48.85 | -49.77 | -56.34 |
-| ra_hd3 | hd3_record_dbc | -45.36 | -47.92 | -50.37 |
-| ra_hd3 | swing_p_v | 0.3958 | 0.3962 | 0.399 |
-| ra_hd3 | swing_n_v | 0.3958 | 0.3961 | 0.399 |
-| ra_hd3 | margin_mv | -35.5 | -24.5 | -30.9 |
-| ra_hd3 | margin_pair_mv | 50.3 | 35.9 | -30.9 |
-| ra_hd3 | margin_casc_mv | -35.5 | -24.5 | 65.5 |
-| ra_hd3 | margin_bleed_mv | 419.1 | 435.4 | 788.6 |
+| ra_gain | cm_error_mv | -4.2053 | -5.5572 | 3.0867 |
+| ra_gain | lock_error_pct | 1.5281 | 1.0051 | 3.9776 |
+| ra_gain | vcmi_v | 0.42419 | 0.54702 | 0.3978 |
+| ra_gain | vcas_v | 0.6393 | 0.73922 | 0.57724 |
+| ra_gain | out_transistor_pct | 6.8271 | 7.1557 | 4.4254 |
+| ra_gain | f3db | 5.3274e+07 | 5.7985e+07 | 4.2262e+07 |
+| ra_gain | tau_ns | 2.9875 | 2.7448 | 3.766 |
+| ra_gain | gain | 10.608 | 10.516 | 10.874 |
+| ra_gain | a1 | 10.671 | 10.567 | 10.876 |
+| ra_gain | a3_rel | -13.469 | -11.674 | -4.4239 |
+| ra_gain | edge_error_pct | -2.998 | -2.695 | -0.943 |
+| ra_gain | hd3_poly_dbc | -46.5 | -47.57 | -56.5 |
+| stage_gain | gain_drift_pct | 0.004 | failed | 0.002 |
+| stage_gain | alpha | 0.7197 | failed | 0.7756 |
+| stage_gain | stage_gain | 7.4993 | failed | 8.3701 |
+| stage_gain | stage_gain_wide | 7.3476 | failed | 8.3131 |
+| stage_gain | amp_gain | 10.421 | failed | 10.792 |
+| stage_gain | stage_offset_mv | -0.39 | failed | -0.45 |
+| stage_gain | stage_nonlinearity_mv | 5.54 | failed | 2.02 |
+| stage_gain | top_cm_mv | -0.6 | failed | -0.68 |
+| stage_gain | settling_loss_pct | 0.333 | failed | 0.241 |
+| stage_gain | tau_ns | 5.556 | failed | 3.784 |
+| stage_gain | flash_count_error | 1 | failed | 2 |
+| stage_gain | decision_cm_mv | -37.37 | failed | -33.89 |
+| stage_gain | decision_cm_low_mv | -38.54 | failed | -38.17 |
+| ra_hd3 | vcmi_v | 0.42419 | 0.54702 | 0.3978 |
+| ra_hd3 | ac_gain | 10.609 | 10.517 | 10.874 |
+| ra_hd3 | hd3_dbc | -48.53 | -49.44 | -56.47 |
+| ra_hd3 | hd3_record_dbc | -45.64 | -47.9 | -51.21 |
+| ra_hd3 | swing_p_v | 0.3958 | 0.3961 | 0.3993 |
+| ra_hd3 | swing_n_v | 0.3958 | 0.3961 | 0.3993 |
+| ra_hd3 | margin_mv | -38.5 | -28.5 | -30.5 |
+| ra_hd3 | margin_pair_mv | 50 | 36.4 | -30.5 |
+| ra_hd3 | margin_casc_mv | -38.5 | -28.5 | 61.1 |
+| ra_hd3 | margin_bleed_mv | 419 | 433.6 | 787.6 |
 | fine_cm | comp1_threshold_mv | -468.9 | -468.4 | -467.9 |
 | fine_cm | comp1_shift_mv | 93 | 96 | 72 |
 | fine_cm | comp1_shift_3sigma_mv | -23.6 | 23.6 | -20.6 |
@@ -70,3 +73,9 @@ The crossings are the following.
 | ff_1v08_85 | ff devices, bcs passives, 1.08 V, 85 C |
 | ss_1v08_85_bcs | ss devices, bcs passives, 1.08 V, 85 C |
 | ff_1v32_0_wcs | ff devices, wcs passives, 1.32 V, 0 C |
+
+The following runs failed.
+
+| Bench | Crossing | Reason |
+|---|---|---|
+| stage_gain | ss_1v08_85_bcs | the post of bench stage_gain exited with 1: stage_gain: read at 2009.8 ns: ratio 1.059 of successive steps is not between 0 and 1, so the output is no settling exponential; see build/crossings/stage_gain.ss_1v08_85_bcs/spec/stage_gain/ss_1v08_85_bcs/post.log (build/crossings/stage_gain.ss_1v08_85_bcs.log) |
