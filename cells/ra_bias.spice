@@ -77,9 +77,10 @@ xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=
 * and a core current taken from the tap one unit above VCMI. That current
 * sets VCMIT 7.0 to 8.3 mV below VCMI + (VCM - VCMI) / 20.75 (operating
 * point, four corners). The top-plate switches lift the plates by about as
-* much when they open (6.6 to 8.3 mV), so the plates amplify at the
-* master's input common mode, where the gain lock holds the gain. Only
-* about 1% of the ratio matters, because VCM - VCMI is below 0.19 V. The
+* much when they open (6.6 to 8.3 mV in stage_gain, four corners, before
+* this current), so the plates amplify at the master's input common mode,
+* where the gain lock holds the gain. Only about 1% of the ratio matters,
+* because VCM - VCMI is below 0.19 V (0.185 V at ff_1v32_0, ra_gain). The
 * divider's current, about 1.8 uA at ff_1v32_0, flows into the VCMI replica
 * and narrows the lock's range there, so the strip is long.
 xrt1  VCMIT RT1  VSS rppd w=1u l=5.5u b=0
