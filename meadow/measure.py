@@ -299,6 +299,7 @@ def release_wake_ns(times, codes, release, expected, dv_rise, tolerance=1):
 
     The later of the first read after the last DV rise and the read that
     follows the last code more than tolerance from the expected code counts.
+    expected is one code, or one code for each read.
     """
     times = np.asarray(times, dtype=float)
     codes = np.asarray(codes)
@@ -316,17 +317,19 @@ def release_wake_ns(times, codes, release, expected, dv_rise, tolerance=1):
         raise ValueError("no code is read after the last DV rise")
     ready = times[after[0]]
 
+    expected = np.broadcast_to(np.asarray(expected, dtype=np.int64), codes.shape)
     wrong = np.nonzero(np.abs(codes.astype(np.int64) - expected) > tolerance)[0]
     if wrong.size:
         if wrong[-1] == codes.size - 1:
             raise ValueError(f"last code {codes[-1]} lies more than {tolerance} LSB "
-                             f"from {expected}")
+                             f"from {expected[-1]}")
         ready = max(ready, times[wrong[-1] + 1])
     return (ready - release) * 1e9
 
 
 def flagged_bad(codes, dv, expected, tolerance=1):
-    """Number of codes marked valid that lie more than tolerance from expected."""
+    """Number of codes marked valid that lie more than tolerance from expected,
+    one code or one code for each read."""
     codes = np.asarray(codes)
     dv = np.asarray(dv, dtype=bool)
     if codes.shape != dv.shape:

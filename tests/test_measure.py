@@ -377,6 +377,20 @@ def test_release_wake_takes_later_of_dv_and_next_right_code():
                                    tolerance=0) == pytest.approx(530)
 
 
+def test_release_wake_and_flagged_take_a_code_for_each_read():
+    times = 100e-9 + np.arange(8) * 50e-9
+    expected = [10, 200, 10, 200, 10, 200, 10, 200]
+    codes = [0, 0, 10, 203, 10, 200, 11, 199]
+    dv = [0, 0, 0, 1, 1, 1, 1, 1]
+    # 203 against 200 read at 250 ns; the next read is at 300 ns
+    assert measure.release_wake_ns(times, codes, 20e-9, expected, 200e-9) == pytest.approx(280)
+    assert measure.flagged_bad(codes, dv, expected) == 1
+    with pytest.raises(ValueError, match="from 200"):
+        measure.release_wake_ns(times, codes[:-1] + [197], 20e-9, expected, 200e-9)
+    with pytest.raises(ValueError):
+        measure.release_wake_ns(times, codes, 20e-9, expected[:-1], 200e-9)
+
+
 def test_release_wake_rejects_unsettled_and_bad_input():
     times = np.arange(4) * 50e-9
     with pytest.raises(ValueError):
