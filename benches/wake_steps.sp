@@ -26,6 +26,10 @@ vcm      VCMS    0   {vcm}
 rrefp    REFPS   VREFP   10
 rrefn    REFNS   VREFN   10
 rcm      VCMS    VCM     100
+* reference pins, bond wire and pad
+crefp    VREFP   0   2p
+crefn    VREFN   0   2p
+ccm      VCM     0   2p
 
 * CLK: 50% duty and 150 ps edges, through 50 Ohm and two kit inverters. It
 * rises at 0, 50 and 100 ns and falls, sampling, at 25 + 50 k ns.

@@ -459,7 +459,8 @@ and where each stands follow.
      - Settled, the stage gain was 8.366 at ss_1v08_85; the top plates
        amplify 6.6 to 8.3 mV above the master's input common mode.
      - misses the stage-gain budget
-     - ra_bias resets the top plates that much lower (failure note 66).
+     - ra_bias resets the top plates about half that much lower (failure
+       notes 66 and 67).
      - stage_gain after 1.8 us, over +/-31.25 mV
      - yes
    * - 40
@@ -469,4 +470,11 @@ and where each stands follow.
      - documents incomplete
      - All three are stated now.
      - README, signoff/pending
+     - yes
+   * - 41
+     - On a staircase at ss_1v08_0 the reset level of row 39 woke in
+       1035 ns and flagged a code 2 LSB from settled.
+     - misses wake_up
+     - Half the reset-level current (failure note 67).
+     - wake_steps
      - yes

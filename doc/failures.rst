@@ -1239,3 +1239,72 @@ ground in the deck (failure note 61) the sine ran and gave 47.49 dB at
 ss_1v08_85, but 45.85 dB at tt_1v20_27, below the 46 dB of convert_typ,
 so the deck does not carry the shunts and the row convert has no figure
 at ss_1v08_85.
+
+67. Wake on a staircase slowed by the lower top-plate reset level
+=================================================================
+
+The wake bench converts one level near the top of the range and compares
+each code with the code that the input calls for. A staircase of four
+levels whose residues lie near the ends of the fine range, released after
+a supply ramp and compared with each level's settled code (wake_steps),
+gave 1034.9 ns at ss_1v08_0 with one code flagged valid on the circuit of
+failure note 66: the -0.460 V level read 10 at 1095 ns with DV high, then
+9, and 8, its settled code, from 1.3 us. With the ra_bias of before that
+note the same deck gave 834.9 ns, the time to DV, and no code flagged.
+
+After the release the gain lock winds up (failure notes 32 and 40): VCMI
+rises to 0.60 V against 0.514 V settled, and the lock and the output
+common-mode loop recover over the next microsecond. The outer fine
+comparators' thresholds follow the output common mode at the decision
+instant (fine_scale in signoff/pending). At the -0.460 V level's
+decisions that common mode stood -3.4 mV from the fine ladder's centre
+tap at 1.0 us, -22.0 mV at 1.2 us and -30 mV from 1.4 us on, against
+-16.7, -19.9 and -28.0 mV with the ra_bias of before note 66 (a run of
+the deck with more vectors saved, ss_1v08_0). With the top plates reset
+lower the common-mode loop also settles at a trim gate 9 mV higher
+(0.574 against 0.564 V), which the wind-up had pulled down to 0.46 V.
+
+The core current that lowers the reset level is now half as large (NMOS
+0.6 um and PMOS 1.8 um wide), so VCMIT sits 3.4 to 4.5 mV below the
+master's input common mode (operating point, four corners). The runs of
+the three cuts at ss_1v08_0 (schematic):
+
+.. list-table:: Reset-level current at ss_1v08_0
+   :header-rows: 1
+
+   * - NMOS sink / PMOS return
+     - stage_gain
+     - top_cm_mv
+     - wake_steps wake_ns
+     - flagged codes
+   * - none (before failure note 66)
+     - 8.270
+     - 6.6 to 8.3 over the four corners
+     - 834.9
+     - 0
+   * - 1.2 um / 3.6 um (failure note 66)
+     - 8.174
+     - 1.07
+     - 1034.9
+     - 1
+   * - 0.6 um / 1.8 um (now)
+     - 8.236
+     - 4.12
+     - 834.9
+     - 0
+
+The deck first carried no capacitance on the reference pins and stopped
+with 'timestep too small' at 600.7 ns at ff_1v32_0, 0.7 ns after a CLK
+rise, as stage_gain once did (failure note 34). With 2 pF on each pin it
+runs there (835 ns, no code flagged, present cut), and the cut of note 66
+gives the same 1034.9 ns and flagged code at ss_1v08_0. The present cut's
+figures at ss_1v08_0 above, and its 834.9 ns with no code flagged at
+tt_1v20_27 and ss_1v08_85, come from the deck before the pin capacitors.
+stage_gain gives 8.170 at ss_1v08_85 with the plates 3.87 mV above the
+master's input common mode.
+
+With half the current the -0.460 V level reads 9 at its decision at
+1.0 us, where the output common mode stood at -11.0 mV; the step to 10
+lay between that and -3.4 mV. Both rows hold at ss_1v08_0 by thin
+margins, 0.004 of stage gain and a few mV of output common mode at one
+decision, and a larger or smaller current trades one for the other.

@@ -103,7 +103,18 @@ by one. It releases once from the power-down the record starts in and once
 after 92 ns of power-down, and compares every code with the code that the
 input calls for. With a wake count of 14 the continuous lock's overshoot
 left one code flagged valid 2 LSB off at ss_1v08_0, so DV now rises 15
-counts after the synchroniser.
+counts after the synchroniser. Its wake_ns is the time to DV wherever the
+codes settle before it.
+
+The wake_steps bench starts with the supplies ramping from 0 V in 20 ns
+with PD high, the references behind 10 Ohm and VCM behind 100 Ohm with
+2 pF on each pin, and releases PD at 110 ns. It converts a repeating staircase of +0.400,
+-0.280, +0.090 and -0.460 V, one level a conversion, whose residues lie
+near the ends of the fine range, where the outer fine comparators decide
+against thresholds that follow the amplifier's output common mode. Each
+code is compared with its level's settled code, the median of that
+level's codes over the last 650 ns of the 2.72 us run, as the
+specification counts the wake.
 
 ### 2.1 Residue amplifier
 
@@ -113,9 +124,12 @@ cascode sources. A quarter-size master with the same unit ratios, driven
 from the references by a 19.75 to 1 rppd string around VCMI, is held by a
 two-stage error amplifier at sixteen fine segments, and the pair current
 follows it through the VCMI replica in ra_bias. The top-plate switches
-lift the top plates 6.6 to 8.3 mV when they open, so ra_bias resets them
-that much below the master's input common mode, and they amplify within
-1.1 mV of it (stage_gain top_cm_mv). A second loop senses the
+lift the top plates 6.6 to 8.3 mV when they open, and ra_bias resets them
+3.4 to 4.5 mV below the master's input common mode, so they amplify a few
+mV above it (stage_gain top_cm_mv). Resetting them the whole lift lower
+put the stage gain nearer the middle of its window but slowed the output
+common mode's settling after a release past the wake budget at
+ss_1v08_0 (failure note 67). A second loop senses the
 outputs through two strings of long rppd units and trims the cascode-source
 currents until the output common mode equals the fine ladder's centre tap.
 The following table gives the gain budget at each corner, from ra_gain,
@@ -157,7 +171,9 @@ the population.
 
 The amplifier's three benches also ran at the crossings of the
 specification's ranges that are not corners (`make crossings` on commit
-c09ab88, schematic, table in crossings/results.md). HD3 at 0.8 Vppd is
+c09ab88, schematic, table in crossings/results.md). That circuit reset the
+top plates with twice the present core current (failure note 67), and the
+crossings were not run again on the present one. HD3 at 0.8 Vppd is
 -48.53 dBc with fast devices at 85 C and 1.08 V, -49.44 with slow devices
 and bcs passives, and -56.47 with fast devices and wcs passives. The stage
 gain misses its window at two of them: 7.50 with alpha at 0.720 and 8.37
