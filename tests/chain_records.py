@@ -25,6 +25,17 @@ def steps(times, events, initial):
     return np.interp(times, points_t, points_v)
 
 
+def write_columns(path, columns, drop=()):
+    """Write named columns as an ngspice wrdata record, leaving out drop."""
+    names = [name for name in columns if name not in drop]
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in data:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
 def write_codes(path, codes, drop=(), valid=None):
     """A chain record whose code n is read after the fall LATENCY periods
     past sampling fall n, as chain.read_codes reads it. DV follows valid,
@@ -48,13 +59,7 @@ def write_codes(path, codes, drop=(), valid=None):
         flags = [(t, VDD * bool(flag)) for (t, _), flag in zip(outputs, valid)]
         columns["v(dv)"] = steps(times, flags, 0.0)
 
-    names = [name for name in columns if name not in drop]
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in data:
-            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_columns(path, columns, drop)
 
 
 def garble(path, line=1000, short=False):

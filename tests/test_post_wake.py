@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from meadow.post import wake
-from chain_records import steps
+from chain_records import steps, write_columns
 from post_runs import figure
 
 
@@ -92,13 +92,7 @@ def write_record(path, code_at=None, dv_at=None, dv_events=(), releases=RELEASES
     columns["v(refns)"] = np.full(times.size, vcm - vref / 2)
     columns["v(xadc.vlk)"] = np.full(times.size, 0.45)
 
-    names = [name for name in columns if name not in drop]
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in data:
-            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_columns(path, columns, drop)
 
 
 def run(path, capsys):

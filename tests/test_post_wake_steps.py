@@ -2,19 +2,13 @@
 # test_post_wake_steps.py   known-answer tests of the staircase wake post script
 # ==============================================================================
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from meadow.post import wake_steps
-from chain_records import steps
-from post_runs import figure
+from chain_records import steps, write_columns
+from post_runs import figure, run_module
 
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VDD        = 1.2
 PERIOD     = 50e-9
@@ -81,13 +75,7 @@ def write_record(path, code_at=None, dv_at=None, levels=LEVELS, releases=(RELEAS
     columns["v(refns)"] = np.full(times.size, vcm - vref / 2)
     columns["v(xadc.vlk)"] = np.full(times.size, 0.45)
 
-    names = [name for name in columns if name not in drop]
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in data:
-            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_columns(path, columns, drop)
 
 
 def run(path, capsys):
@@ -136,9 +124,7 @@ def test_known_answer(record, capsys):
 
 def test_through_signoff_dir(record):
     write_record(record)
-    environment = dict(os.environ, SIGNOFF_DIR=str(record.parent), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "meadow.post.wake_steps"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
+    result = run_module("meadow.post.wake_steps", record.parent)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "wake_ns") == pytest.approx(785.0, abs=0.05)
 

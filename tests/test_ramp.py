@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from chain_records import FIRST_FALL, LATENCY, PERIOD, READ, STEP, VDD, garble, steps, write_codes
+from chain_records import (FIRST_FALL, LATENCY, PERIOD, READ, STEP, VDD, garble, steps,
+                           write_codes, write_columns)
 from meadow import chain, model, ramp
 from post_runs import figure
 
@@ -92,13 +93,7 @@ def write_nodes(path, inputs, figures=FRONT_END, drop=()):
             columns[f"v(xadc.ct{tap})"] = np.full(times.size, level)
         columns[f"v(xadc.ft{tap})"] = np.full(times.size, level)
 
-    names = [name for name in columns if name not in drop]
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_columns(path, columns, drop)
 
 
 def bench_environment(tmp_path, monkeypatch):
