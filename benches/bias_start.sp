@@ -19,7 +19,8 @@ rpd1   pdx1 pd1 100
 xbias1 pd1 VCM vlk1 vbn1 vbp1 vcmi1 vcmit1 vcas1 vdda1 0 ra_bias
 xlad1  VREFP VREFN pd1 a31 a30 a29 a28 a27 a26 a25 a24 a23 a22 a21 a20 a19 a18 a17
 + a16 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 vdda1 0 fine_ladder
-* inputs at the master's input common mode, where the top plates amplify
+* inputs at the master's input common mode, a few mV below where the top
+* plates amplify
 ecm1   cma1 0 vol='(v(xamp1.mip) + v(xamp1.min)) / 2'
 rp1    cma1 inp1 100
 rn1    cma1 inn1 100

@@ -15,7 +15,8 @@ cpd   PD   0  1p
 vcm   VCMS 0 {vcm}
 rcm   VCMS VCM 2
 xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
-* inputs at the master's input common mode, where the top plates amplify
+* inputs at the master's input common mode, a few mV below where the top
+* plates amplify
 ecm   CMA 0 vol='(v(xdut.mip) + v(xdut.min)) / 2'
 rp    CMA INP 100
 rn    CMA INN 100

@@ -22,7 +22,8 @@ rcm   VCMS VCM 2
 .include $ROOT/benches/amp_load.inc
 
 xbias PD VCM VLKI VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
-* inputs at the master's input common mode, where the top plates amplify
+* inputs at the master's input common mode, a few mV below where the top
+* plates amplify
 ecm   CMA 0 vol='(v(xamp.mip) + v(xamp.min)) / 2'
 rp    CMA INP 100
 rn    CMA INN 100

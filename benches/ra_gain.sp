@@ -19,8 +19,8 @@ xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
 * --------------------------------------------------------------------------
 * Differential input at the master's input common mode, 100 Ohm per side
 * --------------------------------------------------------------------------
-* The top plates amplify there, above their reset level VCMIT by the charge
-* of the top-plate switches.
+* The top plates amplify a few mV above it, and above their reset level
+* VCMIT by the charge of the top-plate switches.
 vsig  SIG 0 0 ac 0
 ep    INPX 0 vol='(v(xdut.mip) + v(xdut.min)) / 2 + v(sig) / 2'
 en    INNX 0 vol='(v(xdut.mip) + v(xdut.min)) / 2 - v(sig) / 2'

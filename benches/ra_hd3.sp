@@ -19,8 +19,8 @@ rcm   VCMS VCM 2
 xbias PD VCM VLK VBN VBP VCMI VCMIT VCAS VDDA 0 ra_bias
 
 * --------------------------------------------------------------------------
-* Input at the master's input common mode, where the top plates amplify,
-* 100 Ohm per side
+* Input at the master's input common mode, a few mV below where the top
+* plates amplify, 100 Ohm per side
 * --------------------------------------------------------------------------
 vsig  SIG 0 dc 0 ac 1 sin(0 {amp} 1meg 0 0 0)
 ep    INPX 0 vol='(v(xdut.mip) + v(xdut.min)) / 2 + v(sig)'
