@@ -75,12 +75,12 @@ xm14  VBP  VBP  VDDA VDDA sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=
 * --------------------------------------------------------------------------
 * VCMIT comes from four units to VCMI, a strip 19.75 times longer to VCM,
 * and a core current taken from the tap one unit above VCMI, which sets
-* VCMIT 3.4 to 4.5 mV below the master's input common mode (operating
+* VCMIT 3.0 to 5.0 mV below the master's input common mode (operating
 * point with the inputs there, four corners). The top-plate switches lift
 * the plates 6.6 to 8.3 mV when they open (stage_gain, four corners,
 * without this current), so the plates amplify a few mV above the
 * master's input common mode, where the gain lock holds the gain. The
-* current takes half of the lift: all of it slowed the output common
+* current takes about half of the lift: all of it slowed the output common
 * mode's settling after a release at ss_1v08_0 past the wake budget
 * (failure note 67). Only about 1% of the ratio matters, because
 * VCM - VCMI is below 0.19 V (0.185 V at ff_1v32_0, ra_gain). The
@@ -93,11 +93,13 @@ xrt4  RT3   VCMI VSS rppd w=1u l=5.5u b=0
 xrt5  VCMX  VCMIT VSS rppd w=1u l=434.5u b=0
 * opened in power-down, so VCM feeds no current into the pulled-down VCMI
 xmt   VCMX PDB  VCM  VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* about 2.5 uA at tt_1v20_27; the PMOS returns about as much to VCMI, so
-* the lock takes little of it (VLK 12 to 14 mV higher than with neither,
-* operating point, four corners)
-xmk   RT3  VBN  VSS  VSS  sg13_lv_nmos w=0.6u l=1u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-xmj   VCMI VPC  VDDA VDDA sg13_lv_pmos w=1.8u l=1u ad=0.522p as=0.522p pd=4.18u ps=4.18u
+* about 2.4 uA at tt_1v20_27, half the current of widths 1.2 and 3.6 um
+* at 1 um; halving the widths instead lost the chain decks' operating
+* point at ss_1v08_0. The PMOS returns most of the current to VCMI and the
+* lock the rest (VLK 14 to 22 mV lower than with neither, operating point,
+* four corners).
+xmk   RT3  VBN  VSS  VSS  sg13_lv_nmos w=1.2u l=3u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+xmj   VCMI VPC  VDDA VDDA sg13_lv_pmos w=3.6u l=3u ad=1.044p as=1.044p pd=7.78u ps=7.78u
 * decoupling for the top-plate resets, about 2 pF
 xct   VCMIT VSS  cap_cmim w=36u l=36u
 

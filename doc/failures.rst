@@ -1264,10 +1264,21 @@ the deck with more vectors saved, ss_1v08_0). With the top plates reset
 lower the common-mode loop also settles at a trim gate 9 mV higher
 (0.574 against 0.564 V), which the wind-up had pulled down to 0.46 V.
 
-The core current that lowers the reset level is now half as large (NMOS
-0.6 um and PMOS 1.8 um wide), so VCMIT sits 3.4 to 4.5 mV below the
-master's input common mode (operating point, four corners). The runs of
-the three cuts at ss_1v08_0 (schematic):
+The core current that lowers the reset level is now about half as large.
+The first such cut halved the devices' widths (NMOS 0.6 um, PMOS 1.8 um,
+1 um long), and VCMIT sat 3.4 to 4.5 mV below the master's input common
+mode (operating point, four corners). In the CI run of that cut the
+operating point of the sine deck failed at ss_1v08_0 ('Transient op
+failed, timestep too small', after gmin and source stepping), and the
+model's sampling deck printed ktc_uv of NaN there, so convert,
+transfer_error, sndr_model and model_agreement had no figure at that
+corner. The devices now keep the widths of failure note 66 at three
+times its length (1.2 um and 3.6 um by 3 um), and VCMIT sits 3.0 to
+5.0 mV below the master's input common mode; the sine, ramp, sampling
+and wake decks then reach an operating point at the four corners, some
+through ngspice's transient operating point (runs of the chain decks
+stopped after 2 ns, and the whole sampling deck). The runs of the cuts at
+ss_1v08_0 (schematic):
 
 .. list-table:: Reset-level current at ss_1v08_0
    :header-rows: 1
@@ -1287,24 +1298,26 @@ the three cuts at ss_1v08_0 (schematic):
      - 1.07
      - 1034.9
      - 1
-   * - 0.6 um / 1.8 um (now)
+   * - 0.6 um / 1.8 um, 1 um long
      - 8.236
      - 4.12
+     - 834.9
+     - 0
+   * - 1.2 um / 3.6 um, 3 um long (now)
+     - 8.222
+     - 3.63
      - 834.9
      - 0
 
 The deck first carried no capacitance on the reference pins and stopped
 with 'timestep too small' at 600.7 ns at ff_1v32_0, 0.7 ns after a CLK
 rise, as stage_gain once did (failure note 34). With 2 pF on each pin it
-runs there (835 ns, no code flagged, present cut), and the cut of note 66
-gives the same 1034.9 ns and flagged code at ss_1v08_0. The present cut's
-figures at ss_1v08_0 above, and its 834.9 ns with no code flagged at
-tt_1v20_27 and ss_1v08_85, come from the deck before the pin capacitors.
-stage_gain gives 8.170 at ss_1v08_85 with the plates 3.87 mV above the
-master's input common mode.
+runs there, and the cut of note 66 gives the same 1034.9 ns and flagged
+code at ss_1v08_0. The figures of the 0.6 um cut at ss_1v08_0 above come
+from the deck before the pin capacitors.
 
-With half the current the -0.460 V level reads 9 at its decision at
-1.0 us, where the output common mode stood at -11.0 mV; the step to 10
-lay between that and -3.4 mV. Both rows hold at ss_1v08_0 by thin
-margins, 0.004 of stage gain and a few mV of output common mode at one
+With the 0.6 um cut the -0.460 V level read 9 at its decision at 1.0 us,
+where the output common mode stood at -11.0 mV; the step to 10 lay
+between that and -3.4 mV. Both rows hold at ss_1v08_0 by thin margins,
+about 0.02 of stage gain and a few mV of output common mode at one
 decision, and a larger or smaller current trades one for the other.

@@ -125,7 +125,7 @@ from the references by a 19.75 to 1 rppd string around VCMI, is held by a
 two-stage error amplifier at sixteen fine segments, and the pair current
 follows it through the VCMI replica in ra_bias. The top-plate switches
 lift the top plates 6.6 to 8.3 mV when they open, and ra_bias resets them
-3.4 to 4.5 mV below the master's input common mode, so they amplify a few
+3.0 to 5.0 mV below the master's input common mode, so they amplify a few
 mV above it (stage_gain top_cm_mv). Resetting them the whole lift lower
 put the stage gain nearer the middle of its window but slowed the output
 common mode's settling after a release past the wake budget at
