@@ -1321,3 +1321,12 @@ where the output common mode stood at -11.0 mV; the step to 10 lay
 between that and -3.4 mV. Both rows hold at ss_1v08_0 by thin margins,
 about 0.02 of stage gain and a few mV of output common mode at one
 decision, and a larger or smaller current trades one for the other.
+
+In the CI run of the present cut the model's sampling deck at ss_1v08_0,
+which starts from the ramp's node voltages, failed gmin and source
+stepping in its noise analyses and settled on a wrong operating point:
+it printed kT/C of 27528 uV rms and amplifier noise of 1.4e8 uV rms,
+against 175 and 670 uV in a run of the same deck on the ramp's node
+voltages of the 1 um cut, and the model's SNDR there fell to 14.09 dB
+(39.31 before). That figure is not the circuit's, and it stands on the
+pending list as printed.
