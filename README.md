@@ -60,7 +60,10 @@ The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
 figure comes from the schematic, in one `signoff run signoff/meadow.toml`
 on the circuits and benches of c09ab88 (42.3 min on eight cores, SIGNOFF
-OPEN with 18 of 25 items passed, every miss on the pending list). The
+OPEN with 18 of 25 items passed, every miss on the pending list), except
+the rows stage_gain, wake_steps and wake_steps_flagged, which name their
+runs on the present circuit; signoff/pending gives the other figures of
+the CI run of 43e2d6f where they moved. The
 schematic carries no estimated wire loads between blocks yet. The sine and the ramp start in
 power-down and record from the 21st conversion, after DV. No block is
 drawn yet.
@@ -72,6 +75,8 @@ drawn yet.
 | transfer_error, 64-point ramp | at most 1 LSB | 1.235 LSB | ss_1v08_0 | 1.088 tt, 0.909 ss_1v08_85, 1.215 ff_1v32_0 | no |
 | wake_up, release to DV and codes within 1 LSB of the input's code | at most 1000 ns | 868 ns | every corner | | yes |
 | wake_flagged, codes flagged valid but more than 1 LSB from the input's code (project row) | 0 | 0 | every corner | | yes |
+| wake_steps, release to DV and codes within 1 LSB of each level's settled code, four-level staircase after a supply ramp (project row) | at most 1000 ns | 834.9 ns (time to DV) | ss_1v08_0, `signoff sim` on 43e2d6f | 835 ff_1v32_0 on 43e2d6f; 834.9 tt_1v20_27 and ss_1v08_85 on 861a54e | yes |
+| wake_steps_flagged, codes flagged valid more than 1 LSB from settled on that staircase (project row) | 0 | 0 | the same runs | | yes |
 | active_power | at most 1.6 mW | 0.736 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
 | ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.27 dBc | ss_1v08_85 | -56.02 tt, -51.70 ss_1v08_0, -57.54 ff_1v32_0 | yes |
@@ -82,7 +87,7 @@ drawn yet.
 | cm_loop_margin, output common-mode loop | at least 60 deg | 63.21 deg | ss_1v08_0 | 64.3 tt, 67.8 ss_1v08_85, 69.8 ff_1v32_0 | yes |
 | lock_margin, gain lock (project row) | at least 60 deg | 63.66 deg | ss_1v08_0 | 69.6 tt, 98.9 ss_1v08_85, 77.1 ff_1v32_0 | yes |
 | lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1066.5 ns | ss_1v08_85 | 543.5 tt, 635.5 ss_1v08_0, 442.5 ff_1v32_0 | no |
-| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 7.791 | ff_1v32_0 | 7.971 tt, 8.004 ss_1v08_85, 8.174 ss_1v08_0 | yes |
+| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 8.222 | ss_1v08_0, CI run of 43e2d6f | 7.874 ff_1v32_0, 8.160 ss_1v08_85 (the same run) | yes |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
 | ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.883 % | ss_1v08_0 | -1.175 tt, -1.835 ss_1v08_85, -0.972 ff_1v32_0 | yes |
 | sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.31 dB | ss_1v08_0 | 46.11 tt, 41.77 ss_1v08_85, 40.37 ff_1v32_0 | no |
