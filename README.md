@@ -87,7 +87,7 @@ drawn yet.
 | cm_loop_margin, output common-mode loop | at least 60 deg | 63.21 deg | ss_1v08_0 | 64.3 tt, 67.8 ss_1v08_85, 69.8 ff_1v32_0 | yes |
 | lock_margin, gain lock (project row) | at least 60 deg | 63.66 deg | ss_1v08_0 | 69.6 tt, 98.9 ss_1v08_85, 77.1 ff_1v32_0 | yes |
 | lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1066.5 ns | ss_1v08_85 | 543.5 tt, 635.5 ss_1v08_0, 442.5 ff_1v32_0 | no |
-| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 8.222 | ss_1v08_0, CI run of 43e2d6f | 7.874 ff_1v32_0, 8.160 ss_1v08_85 (the same run) | yes |
+| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 8.222 | ss_1v08_0, CI run of 43e2d6f | 7.874 ff_1v32_0, 8.160 ss_1v08_85 (the same run); at tt_1v20_27 the deck stopped with 'timestep too small' on VREFP at 9 ns, so no figure | no |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
 | ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.883 % | ss_1v08_0 | -1.175 tt, -1.835 ss_1v08_85, -0.972 ff_1v32_0 | yes |
 | sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.31 dB | ss_1v08_0 | 46.11 tt, 41.77 ss_1v08_85, 40.37 ff_1v32_0 | no |
