@@ -72,9 +72,9 @@ def main(argv):
     try:
         path = measure.record_path(argv, FILE)
         releases, entries = chain.read_pd_edges(path)
-        if releases.size != 1 or np.any(entries > releases[0]):
-            raise ValueError(f"{path}: {releases.size} PD releases and "
-                             f"{np.count_nonzero(entries > releases.min(initial=0))} entries "
+        later = entries[entries > releases.min()] if releases.size else entries
+        if releases.size != 1 or later.size:
+            raise ValueError(f"{path}: {releases.size} PD releases and {later.size} entries "
                              "after the first, expected one release from the power-down "
                              "the record starts in")
         release = releases[0]
