@@ -69,6 +69,18 @@ xladder VREFP VREFN PD FT31 FT30 FT29 FT28 FT27 FT26 FT25 FT24 FT23 FT22 FT21 FT
 
 * starting guesses for the bias loops; the operating point at ss_1v08_0 failed without them
 .nodeset v(vlk)=0.45 v(vcmi)=0.51 v(vcas)=0.65 v(xamp.vtrim)=0.58
+* The fine latches start decided low. The DC solution left all 31 half-way
+* with CLK high, they regenerated together 8 ns in, and the run stopped
+* there at tt_1v20_27 ('timestep too small'). Each is held this way for
+* the operating point only.
+.ic v(xfine0.xh)=0 v(f0)=0 v(xfine1.xh)=0 v(f1)=0 v(xfine2.xh)=0 v(f2)=0 v(xfine3.xh)=0 v(f3)=0
+.ic v(xfine4.xh)=0 v(f4)=0 v(xfine5.xh)=0 v(f5)=0 v(xfine6.xh)=0 v(f6)=0 v(xfine7.xh)=0 v(f7)=0
+.ic v(xfine8.xh)=0 v(f8)=0 v(xfine9.xh)=0 v(f9)=0 v(xfine10.xh)=0 v(f10)=0 v(xfine11.xh)=0 v(f11)=0
+.ic v(xfine12.xh)=0 v(f12)=0 v(xfine13.xh)=0 v(f13)=0 v(xfine14.xh)=0 v(f14)=0 v(xfine15.xh)=0 v(f15)=0
+.ic v(xfine16.xh)=0 v(f16)=0 v(xfine17.xh)=0 v(f17)=0 v(xfine18.xh)=0 v(f18)=0 v(xfine19.xh)=0 v(f19)=0
+.ic v(xfine20.xh)=0 v(f20)=0 v(xfine21.xh)=0 v(f21)=0 v(xfine22.xh)=0 v(f22)=0 v(xfine23.xh)=0 v(f23)=0
+.ic v(xfine24.xh)=0 v(f24)=0 v(xfine25.xh)=0 v(f25)=0 v(xfine26.xh)=0 v(f26)=0 v(xfine27.xh)=0 v(f27)=0
+.ic v(xfine28.xh)=0 v(f28)=0 v(xfine29.xh)=0 v(f29)=0 v(xfine30.xh)=0 v(f30)=0
 
 .control
 set wr_singlescale

@@ -1322,11 +1322,82 @@ between that and -3.4 mV. Both rows hold at ss_1v08_0 by thin margins,
 about 0.02 of stage gain and a few mV of output common mode at one
 decision, and a larger or smaller current trades one for the other.
 
-In the CI run of the present cut the model's sampling deck at ss_1v08_0,
-which starts from the ramp's node voltages, failed gmin and source
-stepping in its noise analyses and settled on a wrong operating point:
-it printed kT/C of 27528 uV rms and amplifier noise of 1.4e8 uV rms,
-against 175 and 670 uV in a run of the same deck on the ramp's node
-voltages of the 1 um cut, and the model's SNDR there fell to 14.09 dB
-(39.31 before). That figure is not the circuit's, and it stands on the
-pending list as printed.
+In the CI run of the present cut the model's sampling deck at ss_1v08_0
+settled on a wrong operating point, and the model's SNDR there fell to
+14.09 dB; failure note 69 gives the cause, which was in the deck.
+
+The lock after a release takes longer at ss_1v08_0 with this cut:
+lock_start (bias_start) gave 734.5 ns there against 635.5 with the cut of
+note 66 and 700 allowed, while the row's worst corner, ss_1v08_85, went
+from 1066.5 to 1044.5 ns (CI runs). After the supply ramp the master's
+output overshoots its final value by 25 to 27% and then undershoots by
+about half a percent, at the edge of the 0.5% band, so the figure moves
+by one swing of the lock, about 100 ns, when the undershoot crosses it.
+A survey of cuts at ss_1v08_0 (schematic, signoff sim of bias_start and
+of a copy that writes the master's output; VLK and VCMI from an
+operating point with the amplifier's load):
+
+.. list-table:: Lock after a supply ramp at ss_1v08_0, by reset-level cut
+   :header-rows: 1
+
+   * - NMOS sink / PMOS return, W by L in um
+     - lock_ns
+     - undershoot
+     - VLK at ss_1v08_0 / ff_1v32_0 (V)
+   * - none
+     - 715.5
+     - not read
+     - 0.444 / 0.980
+   * - 1.2 by 1 / 3.6 by 1 (note 66)
+     - 635.5
+     - -0.486%
+     - 0.455 / 0.998
+   * - 1.2 by 3 / 3.6 by 3 (now)
+     - 734.5
+     - -0.577%
+     - 0.426 / 0.958
+   * - 1.2 by 2.5, 2 and 1.5 / 3.6 by the same
+     - 730.5, 726.5, 721.5
+     - not read
+     - not read
+   * - 1.2 by 3 / 4.8, 6.0 and 7.2 by 3
+     - 740.5, 743.5, 674.5
+     - -0.547, -0.515, -0.481%
+     - 0.441, 0.456, 0.472 / 0.993, 1.050, 1.170
+   * - 1.2 by 3 / 1.8, 2.0 and 2.1 by 1
+     - 715.5, 713.5, 711.5
+     - not read
+     - 0.447, 0.454, 0.458 / 1.020, 1.055, 1.087
+   * - 1.2 by 3 / 2.4 and 3.0 by 1
+     - 637.5, 645.5
+     - not read
+     - 0.469, 0.491 / 1.170, 1.216
+
+The undershoot shrinks as the PMOS returns more than the NMOS takes,
+but the cuts that bring lock_ns under 700 ns this way leave VLK at
+1.17 V or more at ff_1v32_0, where the lock runs out of range: VCMI
+there stands 3.5 to 10 mV above the 0.4145 V that the lock holds on the
+other cuts. Of the cuts run, only that of note 66 keeps the lock in
+range at ff_1v32_0 and under 700 ns at ss_1v08_0, and its larger sink
+fails the wake. The present cut stays, and lock_start at ss_1v08_0 joins
+ss_1v08_85 on the pending list. The wake was not run on the other cuts.
+
+68. Stage gain deck stopped at typical on half-way fine latches
+===============================================================
+
+In the CI run of the cut of failure note 67 the stage_gain deck stopped
+at tt_1v20_27 with 'timestep too small' at 8.99 ns, on node VREFP, so
+stage_gain and flash_count had no figure there. The deck starts with CLK
+high, where the fine comparators decide, and its DC solution (source
+stepping, after gmin stepping failed) left all 31 of them half-way: both
+latch nodes at 0.50 to 0.54 V and the set-reset outputs at 0.44 to
+0.63 V. From 7.8 ns they regenerated together at the deck's 250 ps steps
+and the run stopped. The same deck cut to 12 ns, whose largest step is
+then 240 ps, ran through; the stop hangs on the step, not on the
+circuit. A .nodeset on the latch nodes did not hold: the operating point
+went back to the half-way solution. The deck now holds each comparator's
+XH node and output low for the operating point only (.ic without uic).
+Then, with the cells of the present circuit (signoff sim of stage_gain,
+schematic): stage_gain 8.045 and flash_count_error 1 at tt_1v20_27, and
+8.222, 8.160 and 7.874 at ss_1v08_0, ss_1v08_85 and ff_1v32_0, the
+figures of the CI run before the change.
