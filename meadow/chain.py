@@ -36,54 +36,64 @@ def clock_falls(times, clock):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
-def read_codes(path):
+class Record:
+    """A chain record parsed once: its path, its columns by vector name and
+    its data. Every reader below takes a Record or a path."""
+
+    def __init__(self, path):
+        self.path = path
+        names, self.data = measure.read_wrdata(path)
+        self.column = {name.lower(): k for k, name in enumerate(names)}
+
+    def traces(self, names):
+        missing = [name for name in ["time", *names] if name not in self.column]
+        if missing:
+            raise ValueError(f"{self.path}: missing vectors {missing}")
+        return [self.data[:, self.column[name]] for name in ["time", *names]]
+
+
+def record(source):
+    """The Record of a path, or the Record itself."""
+    return source if isinstance(source, Record) else Record(source)
+
+
+def read_codes(source):
     """Codes, DV and output times for every sampling fall of a chain record.
 
     Sample n is taken at fall n; its code is read READ_DELAY after fall
     n + LATENCY.  Returns (output_times, codes, dv) for the samples whose
     code lies inside the record.
     """
-    names, data = measure.read_wrdata(path)
-    column = {name.lower(): k for k, name in enumerate(names)}
-    needed = ["time", "v(clk)", *BITS, "v(dv)"]
-    missing = [name for name in needed if name not in column]
-    if missing:
-        raise ValueError(f"{path}: missing vectors {missing}")
-
-    times = data[:, column["time"]]
-    falls = clock_falls(times, data[:, column["v(clk)"]])
+    rec = record(source)
+    path = rec.path
+    times, clock, *bits, dv_trace = rec.traces(["v(clk)", *BITS, "v(dv)"])
+    falls = clock_falls(times, clock)
     read_times = falls[LATENCY:] + READ_DELAY
     read_times = read_times[read_times <= times[-1]]
     if read_times.size == 0:
         raise ValueError(f"{path}: record ends before the first code")
 
-    supply = np.max(data[:, column["v(clk)"]])
-    bits = [data[:, column[name]] for name in BITS]
+    supply = np.max(clock)
     codes = measure.bus_codes(times, bits, read_times, supply / 2)
-    dv = measure.bus_codes(times, [data[:, column["v(dv)"]]], read_times, supply / 2) == 1
+    dv = measure.bus_codes(times, [dv_trace], read_times, supply / 2) == 1
     return read_times, codes, dv
 
 
-def read_traces(path, names):
+def read_traces(source, names):
     """Named vectors of a chain record, with its time axis first."""
-    header, data = measure.read_wrdata(path)
-    column = {name.lower(): k for k, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name not in column]
-    if missing:
-        raise ValueError(f"{path}: missing vectors {missing}")
-    return [data[:, column[name]] for name in ["time", *names]]
+    return record(source).traces(names)
 
 
-def read_pd_edges(path):
+def read_pd_edges(source):
     """Times at which PD falls (releases) and rises, through half its swing."""
-    times, pd = read_traces(path, ["v(pd)"])
+    times, pd = read_traces(source, ["v(pd)"])
     rises, falls = measure.edges(times, pd, 0.5 * (pd.max() + pd.min()))
     return falls, rises
 
 
-def read_dv_rises(path):
+def read_dv_rises(source):
     """Times at which DV rises through half the clock's high level."""
-    times, clock, dv = read_traces(path, ["v(clk)", "v(dv)"])
+    times, clock, dv = read_traces(source, ["v(clk)", "v(dv)"])
     rises, _ = measure.edges(times, dv, 0.5 * clock.max())
     return rises
 
@@ -93,13 +103,14 @@ def read_dv_rises(path):
 STEADY = 0.1e-3
 
 
-def read_input(path):
+def read_input(source):
     """Differential input and reference of a DC record, in volts."""
-    _, inp, inn, refp, refn = read_traces(path, ["v(inps)", "v(inns)", "v(refps)", "v(refns)"])
+    rec = record(source)
+    _, inp, inn, refp, refn = rec.traces(["v(inps)", "v(inns)", "v(refps)", "v(refns)"])
     vin, vref = inp - inn, refp - refn
     for name, value in [("input", vin), ("reference", vref)]:
         if np.ptp(value) > STEADY:
-            raise ValueError(f"{path}: {name} moves by {1e3 * np.ptp(value):.3f} mV")
+            raise ValueError(f"{rec.path}: {name} moves by {1e3 * np.ptp(value):.3f} mV")
     return float(vin.mean()), float(vref.mean())
 
 

@@ -50,13 +50,14 @@ def release(times, codes, dv, dv_rises, start, end, expected):
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
-        releases, entries = chain.read_pd_edges(path)
+        record = chain.Record(path)
+        releases, entries = chain.read_pd_edges(record)
         if releases.size != RELEASES:
             raise ValueError(f"{path}: {releases.size} PD releases, expected {RELEASES}")
-        vin, vref = chain.read_input(path)
+        vin, vref = chain.read_input(record)
         expected = measure.ideal_code(vin, vref)
-        times, codes, dv = chain.read_codes(path)
-        dv_rises = chain.read_dv_rises(path)
+        times, codes, dv = chain.read_codes(record)
+        dv_rises = chain.read_dv_rises(record)
 
         results = []
         for start in releases:

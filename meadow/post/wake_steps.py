@@ -71,7 +71,8 @@ def settled_codes(read_times, codes, index, end):
 def main(argv):
     try:
         path = measure.record_path(argv, FILE)
-        releases, entries = chain.read_pd_edges(path)
+        record = chain.Record(path)
+        releases, entries = chain.read_pd_edges(record)
         later = entries[entries > releases.min()] if releases.size else entries
         if releases.size != 1 or later.size:
             raise ValueError(f"{path}: {releases.size} PD releases and {later.size} entries "
@@ -80,7 +81,7 @@ def main(argv):
         release = releases[0]
 
         times, clock, inp, inn, refp, refn = chain.read_traces(
-            path, ["v(clk)", "v(inps)", "v(inns)", "v(refps)", "v(refns)"])
+            record, ["v(clk)", "v(inps)", "v(inns)", "v(refps)", "v(refns)"])
         if times[-1] < MIN_RECORD:
             raise ValueError(f"{path}: the record ends at {times[-1] * 1e9:.0f} ns, "
                              f"at least {MIN_RECORD * 1e9:.0f} needed")
@@ -89,7 +90,7 @@ def main(argv):
             raise ValueError(f"{path}: reference moves by {1e3 * np.ptp(vref):.3f} mV")
         vref = float(vref.mean())
 
-        read_times, codes, dv = chain.read_codes(path)
+        read_times, codes, dv = chain.read_codes(record)
         falls = chain.clock_falls(times, clock)[:read_times.size]
         index, levels = sample_levels(times, inp - inn, falls)
 
@@ -98,7 +99,7 @@ def main(argv):
         settled = settled_codes(read_times, codes, index, times[-1])
         expected = settled[index]
 
-        dv_rises = chain.read_dv_rises(path)
+        dv_rises = chain.read_dv_rises(record)
         dv_rises = dv_rises[dv_rises > release]
         if dv_rises.size == 0:
             raise ValueError(f"{path}: DV never rises after the release")
