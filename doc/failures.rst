@@ -1401,3 +1401,21 @@ Then, with the cells of the present circuit (signoff sim of stage_gain,
 schematic): stage_gain 8.045 and flash_count_error 1 at tt_1v20_27, and
 8.222, 8.160 and 7.874 at ss_1v08_0, ss_1v08_85 and ff_1v32_0, the
 figures of the CI run before the change.
+
+69. Sampling deck with the fine flash's clock left floating
+===========================================================
+
+The model's sampling deck holds the sampler, amplifier, bias, fine
+ladder and fine flash in one phase with DC sources, but left CLKF, the
+fine flash's clock, undriven. In the CI run of the cut of failure note 67
+its noise analyses at ss_1v08_0 failed gmin and source stepping, took
+ngspice's transient operating point, and printed kT/C of 27528 uV rms and
+amplifier noise of 1.4e8 uV rms, so the model's SNDR there fell to
+14.09 dB. The deck now holds CLKF low, the fine flash in reset, as it is
+while the amplifier settles. The same deck of that run with this one
+line added reaches its operating point by dynamic gmin stepping in every
+analysis and gives 175.9 uV of kT/C and 725.5 uV of amplifier noise, with
+the tracking figures unchanged to 0.03 ps. On the model bench (signoff
+sim, schematic) sndr_model is 39.06 dB at ss_1v08_0 (39.31 on the cut of
+note 66) and 46.34 dB at tt_1v20_27, as before; the amplifier noise at
+tt_1v20_27 rose from 605.4 to 721.6 uV with the comparators' reset load.

@@ -360,6 +360,8 @@ def test_sampling_deck_holds_both_phases(monkeypatch):
     assert "vph1 PH1 0 {vdd * 1}" in text and "alter @vph1[dc] = 0" in text
     assert "alter @vph2[dc] = 1.08" in text
     assert text.count("v(xdac.xunitp") == 14 and text.count("v(xdac.xfixn") == 2
+    # the fine flash's clock is driven, holding the latches in reset
+    assert "vclkf CLKF 0 0" in text
 
 
 # ------------------------------------------------------------------------------
