@@ -1419,3 +1419,5 @@ the tracking figures unchanged to 0.03 ps. On the model bench (signoff
 sim, schematic) sndr_model is 39.06 dB at ss_1v08_0 (39.31 on the cut of
 note 66) and 46.34 dB at tt_1v20_27, as before; the amplifier noise at
 tt_1v20_27 rose from 605.4 to 721.6 uV with the comparators' reset load.
+The CI run of 57fb074 gave the same two figures, and 41.25 and 40.76 dB
+at ss_1v08_85 and ff_1v32_0.

@@ -58,49 +58,48 @@ SystemVerilog in rtl/.
 
 The table gives every row of signoff/meadow.toml with its worst figure over
 the corners that the row names and where that figure was taken. Every
-figure comes from the schematic, in one `signoff run signoff/meadow.toml`
-on the circuits and benches of c09ab88 (42.3 min on eight cores, SIGNOFF
-OPEN with 18 of 25 items passed, every miss on the pending list), except
-the rows stage_gain, wake_steps and wake_steps_flagged, which name their
-runs on the present circuit; signoff/pending gives the other figures of
-the CI run of 43e2d6f where they moved. The
-schematic carries no estimated wire loads between blocks yet. The sine and the ramp start in
-power-down and record from the 21st conversion, after DV. No block is
-drawn yet.
+figure comes from the schematic, in the CI run of 57fb074 on a clean clone
+(`.ci/run` with an empty HOME, 57.0 min on eight cores, SIGNOFF OPEN with
+20 of 27 items passed, every miss on the pending list). The schematic
+carries no estimated wire loads between blocks yet. The sine and the ramp
+start in power-down and record from the 21st conversion, after DV; in
+that run the sine and wake decks reached their operating point only
+through ngspice's transient fallback at some corner, as signoff notes. No
+block is drawn yet.
 
 | Row | Limit | Worst figure | Where | Other corners | Met |
 |---|---|---|---|---|---|
-| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.03 dB | tt_1v20_27 | | yes |
-| convert, the same at every corner | at least 46 dB | 37.39 dB | ss_1v08_0 | 43.54 ff_1v32_0; the deck stops at ss_1v08_85 | no |
-| transfer_error, 64-point ramp | at most 1 LSB | 1.235 LSB | ss_1v08_0 | 1.088 tt, 0.909 ss_1v08_85, 1.215 ff_1v32_0 | no |
+| convert_typ, SNDR at -1 dBFS, 29/64 fs | at least 46 dB | 46.57 dB | tt_1v20_27 | | yes |
+| convert, the same at every corner | at least 46 dB | 37.05 dB | ss_1v08_0 | 46.82 ss_1v08_85, 43.86 ff_1v32_0 | no |
+| transfer_error, 64-point ramp | at most 1 LSB | 1.153 LSB | ff_1v32_0 | 0 tt, 0 ss_1v08_85, 1.146 ss_1v08_0 | no |
 | wake_up, release to DV and codes within 1 LSB of the input's code | at most 1000 ns | 868 ns | every corner | | yes |
 | wake_flagged, codes flagged valid but more than 1 LSB from the input's code (project row) | 0 | 0 | every corner | | yes |
-| wake_steps, release to DV and codes within 1 LSB of each level's settled code, four-level staircase after a supply ramp (project row) | at most 1000 ns | 834.9 ns (time to DV) | ss_1v08_0, `signoff sim` on 43e2d6f | 835 ff_1v32_0 on 43e2d6f; 834.9 tt_1v20_27 and ss_1v08_85 on 861a54e | yes |
-| wake_steps_flagged, codes flagged valid more than 1 LSB from settled on that staircase (project row) | 0 | 0 | the same runs | | yes |
-| active_power | at most 1.6 mW | 0.736 mW | tt_1v20_27 | | yes |
+| wake_steps, release to DV and codes within 1 LSB of each level's settled code, four-level staircase after a supply ramp (project row) | at most 1000 ns | 835.0 ns (time to DV) | ff_1v32_0 | 834.9 tt, ss_1v08_85 and ss_1v08_0 | yes |
+| wake_steps_flagged, codes flagged valid more than 1 LSB from settled on that staircase (project row) | 0 | 0 | every corner | | yes |
+| active_power | at most 1.6 mW | 0.743 mW | tt_1v20_27 | | yes |
 | standby_current | at most 2000 nA | 1516 nA | ff_1v32_0, 85 C | | yes |
-| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.27 dBc | ss_1v08_85 | -56.02 tt, -51.70 ss_1v08_0, -57.54 ff_1v32_0 | yes |
+| ra_hd3, 0.8 Vppd, 1 MHz | at most -48 dBc | -51.29 dBc | ss_1v08_85 | -56.01 tt, -51.69 ss_1v08_0, -57.53 ff_1v32_0 | yes |
 | fine_offset, sigma of 40 samples at comparator 1 | at most 6 mV | 10.26 mV | tt_1v20_27 | | no |
 | fine_ph2_margin, latest fine decision to PH2 falling (project row) | at least 0 | -2.913 ns | ss_1v08_0 | 0.008 tt, -1.089 ss_1v08_85, 0.212 ff_1v32_0 | no |
 | fine_ph1e_margin, latest fine decision to PH1E rising (project row) | at least 0 | -2.511 ns | ss_1v08_0 | 0.306 tt, -0.629 ss_1v08_85, 0.430 ff_1v32_0 | no |
-| bias_start | at most 1000 ns | 895.5 ns | ss_1v08_85 | 510.5 tt, 592.5 ss_1v08_0, 414.5 ff_1v32_0 | yes |
-| cm_loop_margin, output common-mode loop | at least 60 deg | 63.21 deg | ss_1v08_0 | 64.3 tt, 67.8 ss_1v08_85, 69.8 ff_1v32_0 | yes |
-| lock_margin, gain lock (project row) | at least 60 deg | 63.66 deg | ss_1v08_0 | 69.6 tt, 98.9 ss_1v08_85, 77.1 ff_1v32_0 | yes |
-| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1066.5 ns | ss_1v08_85 | 543.5 tt, 635.5 ss_1v08_0, 442.5 ff_1v32_0 | no |
-| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 8.222 | ss_1v08_0, CI run of 43e2d6f | 7.874 ff_1v32_0, 8.160 ss_1v08_85 (the same run); at tt_1v20_27 the deck stopped with 'timestep too small' on VREFP at 9 ns, so no figure | no |
+| bias_start | at most 1000 ns | 878.5 ns | ss_1v08_85 | 508.5 tt, 599.5 ss_1v08_0, 407.5 ff_1v32_0 | yes |
+| cm_loop_margin, output common-mode loop | at least 60 deg | 62.95 deg | ss_1v08_0 | 64.0 tt, 67.8 ss_1v08_85, 68.5 ff_1v32_0 | yes |
+| lock_margin, gain lock (project row) | at least 60 deg | 62.34 deg | ss_1v08_0 | 67.9 tt, 97.6 ss_1v08_85, 68.3 ff_1v32_0 | yes |
+| lock_start, gain lock within 0.5% after a cold start (project row) | at most 700 ns | 1044.5 ns | ss_1v08_85 | 610.5 tt, 734.5 ss_1v08_0, 537.5 ff_1v32_0 | no |
+| stage_gain, alpha A over +/-31.25 mV after 1.8 us of conversions (project row) | 7.76 to 8.24 | 8.222 | ss_1v08_0 | 8.045 tt, 8.160 ss_1v08_85, 7.874 ff_1v32_0 | yes |
 | flash_count (project row) | at most 1 | 1 | every corner | | yes |
-| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.883 % | ss_1v08_0 | -1.175 tt, -1.835 ss_1v08_85, -0.972 ff_1v32_0 | yes |
-| sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.31 dB | ss_1v08_0 | 46.11 tt, 41.77 ss_1v08_85, 40.37 ff_1v32_0 | no |
-| model_agreement, model's ramp error against the transistors' | at most 0.3 LSB | 0.121 LSB | ss_1v08_85 | 0.011 tt, 0.060 ss_1v08_0, 0.009 ff_1v32_0 | yes |
+| ra_range, gain at 1.0 Vppd (project row) | -3 to 3 % | -1.886 % | ss_1v08_0 | -1.176 tt, -1.833 ss_1v08_85, -0.975 ff_1v32_0 | yes |
+| sndr_model, from the model on each corner's schematic figures, fine offsets drawn at 6 mV sigma | at least 46 dB | 39.06 dB | ss_1v08_0 | 46.34 tt, 41.25 ss_1v08_85, 40.76 ff_1v32_0 | no |
+| model_agreement, model's ramp error against the transistors' | at most 0.3 LSB | 0.109 LSB | ss_1v08_0 | 0 tt, 0 ss_1v08_85, 0.026 ff_1v32_0 | yes |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | Icarus | | yes |
 | logic_setup_slack, logic_hold_slack | at least 0 | 9.085 ns, 0.161 ns | the flow's slow and fast corners | | yes |
 | logic_route | 0 | 0 | | | yes |
 
-At ss_1v08_85 the sine deck stops with 'timestep too small' at 0.32 ns,
-before the release, where nothing in the circuit moves. The same deck with
-1 TOhm from every node to ground gave 47.49 dB there (schematic, a run
-outside CI). The deck does not carry those shunts, because at tt_1v20_27
-they move the SNDR from 46.03 to 45.85 dB.
+lock_start misses 700 ns at ss_1v08_0 as well as at ss_1v08_85. After a
+supply ramp at ss_1v08_0 the master's output overshoots by 25 to 27% and
+then undershoots by about half a percent, at the edge of the row's 0.5%
+band, so the figure there moves by one swing of the lock, about 100 ns,
+with small changes to the bias (failure note 67).
 
 The wake bench converts the centre of code 252, whose residue of 12.5 LSB
 sits on the outermost coarse level, so a stage gain 4% off moves the code
@@ -138,21 +137,21 @@ ss_1v08_0 (failure note 67). A second loop senses the
 outputs through two strings of long rppd units and trims the cascode-source
 currents until the output common mode equals the fine ladder's centre tap.
 The following table gives the gain budget at each corner, from ra_gain,
-ra_hd3 and stage_gain of the same run (schematic). ra_gain, ra_hd3 and the
+ra_hd3 and stage_gain of the CI run of 57fb074 (schematic). ra_gain, ra_hd3 and the
 loop benches hold the inputs at the master's input common mode.
 
 | Figure | tt_1v20_27 | ss_1v08_85 | ss_1v08_0 | ff_1v32_0 |
 |---|---|---|---|---|
-| DC gain at the centre (ra_gain) | 10.57 | 10.55 | 10.54 | 10.60 |
-| clocked gain (stage_gain amp_gain) | 10.56 | 10.43 | 10.56 | 10.60 |
-| alpha (stage_gain) | 0.755 | 0.768 | 0.774 | 0.735 |
-| settling loss, % (stage_gain) | 0.23 | 0.22 | 0.27 | 0.11 |
+| DC gain at the centre (ra_gain) | 10.57 | 10.56 | 10.54 | 10.59 |
+| clocked gain (stage_gain amp_gain) | 10.67 | 10.65 | 10.63 | 10.72 |
+| alpha (stage_gain) | 0.754 | 0.766 | 0.773 | 0.734 |
+| settling loss, % (stage_gain) | 0.25 | 0.24 | 0.29 | 0.14 |
 | tau from the AC response, ns (ra_gain) | 3.30 | 3.33 | 3.26 | 3.11 |
-| gain lock's static error, % (ra_gain lock_error_pct) | 1.25 | 1.18 | 1.02 | 1.45 |
-| output common-mode error, mV (ra_gain) | -0.08 | -3.66 | -0.46 | 2.43 |
-| output common mode against the ladder centre when the fine flash fires, mean of the nine reads, mV (stage_gain decision_cm_mv) | -40.48 | -36.89 | -37.24 | -35.64 |
+| gain lock's static error, % (ra_gain lock_error_pct) | 1.19 | 1.06 | 0.95 | 1.36 |
+| output common-mode error, mV (ra_gain) | -0.07 | -3.63 | -0.45 | 2.45 |
+| output common mode against the ladder centre when the fine flash fires, mean of the nine reads, mV (stage_gain decision_cm_mv) | -41.54 | -38.76 | -37.93 | -36.01 |
 | transistor share of the output conductance, % (ra_gain) | 5.3 | 6.7 | 4.5 | 4.5 |
-| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.7 pair | -2.6 cascode | -51.0 pair | -19.2 pair |
+| smallest saturation margin at 0.8 Vppd, mV (ra_hd3) | -13.8 pair | -2.3 cascode | -51.1 pair | -19.4 pair |
 
 The margins take each device class at the model's largest VDSAT over the
 four corners (pair 197 mV, cascode 134 mV, bleeder 285 mV), so a negative
@@ -218,7 +217,7 @@ same thresholds). Comparator 8 moves by 0.7 to 1.75 mV
 and comparator 1 by 1.5 to 2.0 mV per mV of common-mode difference, so at
 -48 mV, measured when the fine flash fired before the top plates' reset
 level was lowered, comparator 8 lies 13.5 to 33.7% of its threshold off
-(the mean is now -35.6 to -40.5 mV, stage_gain decision_cm_mv), and 3 sigma of the output common-mode mismatch
+(the mean is now -36.0 to -41.5 mV, stage_gain decision_cm_mv), and 3 sigma of the output common-mode mismatch
 (11.55 mV) moves it by 3.9 to 9.1%, against 1% in the stage-gain budget.
 The flash still counts within one in stage_gain because the kick of the 31
 comparators on the amplifier's outputs offsets part of the shift.
