@@ -1376,7 +1376,7 @@ operating point with the amplifier's load):
 The undershoot shrinks as the PMOS returns more than the NMOS takes,
 but the cuts that bring lock_ns under 700 ns this way leave VLK at
 1.17 V or more at ff_1v32_0, where the lock runs out of range: VCMI
-there stands 3.5 to 10 mV above the 0.4145 V that the lock holds on the
+there stands at 0.4181 to 0.4244 V, against 0.4143 to 0.4153 V on the
 other cuts. Of the cuts run, only that of note 66 keeps the lock in
 range at ff_1v32_0 and under 700 ns at ss_1v08_0, and its larger sink
 fails the wake. The present cut stays, and lock_start at ss_1v08_0 joins
@@ -1390,11 +1390,10 @@ at tt_1v20_27 with 'timestep too small' at 8.99 ns, on node VREFP, so
 stage_gain and flash_count had no figure there. The deck starts with CLK
 high, where the fine comparators decide, and its DC solution (source
 stepping, after gmin stepping failed) left all 31 of them half-way: both
-latch nodes at 0.50 to 0.54 V and the set-reset outputs at 0.44 to
-0.63 V. From 7.8 ns they regenerated together at the deck's 250 ps steps
-and the run stopped. The same deck cut to 12 ns, whose largest step is
-then 240 ps, ran through; the stop hangs on the step, not on the
-circuit. A .nodeset on the latch nodes did not hold: the operating point
+latch nodes of every comparator at 0.50 to 0.54 V, and the set-reset
+outputs of 29 of them at 0.55 to 0.58 V. From 7.8 ns they regenerated together at the deck's 250 ps steps
+and the run stopped. The same deck cut to 12 ns ran through, so the
+stop hangs on the steps taken, not on the circuit. A .nodeset on the latch nodes did not hold: the operating point
 went back to the half-way solution. The deck now holds each comparator's
 XH node and output low for the operating point only (.ic without uic).
 Then, with the cells of the present circuit (signoff sim of stage_gain,

@@ -291,8 +291,8 @@ def sampling_body(vlk):
     lines += [f"v{name} {name.upper()} 0 {{vdd * {level}}}" for name, level in phases.items()]
     lines += ["vhigh CH 0 {vdd}", "vlow CL 0 0"]
     # The fine flash is held in reset, as it is while the amplifier settles.
-    # With its clock left floating the 31 latches sat half-way, and at
-    # ss_1v08_0 the noise analyses settled on a wrong operating point.
+    # With its clock left floating, the noise analyses at ss_1v08_0 failed
+    # gmin and source stepping and settled on a wrong operating point.
     lines += ["vclkf CLKF 0 0"]
     lines += [
         "xdac INP INN VREFP VREFN VCMIT TOPP TOPN PH1 PH1B PH1E PH1EB PH2 PH2B",
