@@ -112,12 +112,14 @@ def at(times, trace, instants):
     return np.interp(instants, times, trace)
 
 
-def decisions(record_path, nodes_path, samples):
-    """Readings of every sample at its decision instants, as arrays."""
-    clock_times, clock = chain.read_traces(record_path, ["v(clk)"])
+def decisions(source, nodes_path, samples):
+    """Readings of every sample at its decision instants, as arrays; source
+    is the chain record, a chain.Record or its path."""
+    record = chain.record(source)
+    clock_times, clock = record.traces(["v(clk)"])
     falls = chain.clock_falls(clock_times, clock)
     if falls.size < samples:
-        raise ValueError(f"{record_path}: {falls.size} sampling falls, expected {samples}")
+        raise ValueError(f"{record.path}: {falls.size} sampling falls, expected {samples}")
     falls = falls[:samples]
 
     trace = measure.traces(nodes_path)
@@ -365,9 +367,12 @@ def sampling_figures(log):
     }
 
 
-def report(path):
-    """Codes and transfer error of a ramp record after its warm-up."""
-    _, codes, valid = chain.read_codes(path)
+def report(source):
+    """Codes and transfer error of a ramp record after its warm-up; source
+    is a chain.Record or its path."""
+    rec = chain.record(source)
+    path = rec.path
+    _, codes, valid = chain.read_codes(rec)
     if codes.size < WARM_UP + POINTS:
         raise ValueError(f"{path}: {codes.size} codes, expected {WARM_UP + POINTS}")
     record = codes[WARM_UP:WARM_UP + POINTS]
@@ -418,9 +423,10 @@ def main(argv):
             print(f"note: the ramp deck stopped with '{STOPPED}' and was run again with '{RETRY}'")
             os.replace(Path(path).with_name("ramp.log"), Path(path).with_name("ramp_first.log"))
             chain.run_deck("ramp", body(inputs, (SHUNT, RETRY)))
-        codes, error = report(path)
+        record = chain.Record(path)
+        codes, error = report(record)
 
-        readings = decisions(path, nodes_path, WARM_UP + POINTS)
+        readings = decisions(record, nodes_path, WARM_UP + POINTS)
         kept = {name: value[WARM_UP:] for name, value in readings.items()}
         figures = ramp_figures(kept, ramp, corner)
         figures.update(sampling_figures(chain.run_deck("sampling", sampling_body(figures["vlk_v"]))))
