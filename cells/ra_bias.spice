@@ -93,11 +93,12 @@ xrt4  RT3   VCMI VSS rppd w=1u l=5.5u b=0
 xrt5  VCMX  VCMIT VSS rppd w=1u l=434.5u b=0
 * opened in power-down, so VCM feeds no current into the pulled-down VCMI
 xmt   VCMX PDB  VCM  VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* about 2.4 uA at tt_1v20_27, half the current of widths 1.2 and 3.6 um
-* at 1 um; halving the widths instead lost the chain decks' operating
-* point at ss_1v08_0. The PMOS returns most of the current to VCMI and the
-* lock the rest (VLK 14 to 22 mV lower than with neither, operating point,
-* four corners).
+* 2.35 uA at tt_1v20_27 (1.89 at ss_1v08_0), about half the 4.99 uA of
+* widths 1.2 and 3.6 um at 1 um; halving the widths instead lost the chain
+* decks' operating point at ss_1v08_0. The PMOS returns 1.87 uA of it to
+* VCMI at tt_1v20_27 (1.36 at ss_1v08_0) and the lock the rest (VLK 14
+* to 22 mV lower than with neither, four corners). Operating points with
+* the amplifier's load.
 xmk   RT3  VBN  VSS  VSS  sg13_lv_nmos w=1.2u l=3u ad=0.348p as=0.348p pd=2.98u ps=2.98u
 xmj   VCMI VPC  VDDA VDDA sg13_lv_pmos w=3.6u l=3u ad=1.044p as=1.044p pd=7.78u ps=7.78u
 * decoupling for the top-plate resets, about 2 pF
